@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all logic test unit signoff tone ring clean
+
+all: logic
+
+logic: build/pocband_cal.vvp
+
+build/pocband_cal.vvp: rtl/pocband_cal.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all unit signoff
+
+tone: all
+	signoff sim signoff/pocband.toml tone --corner tt_1v80_27c
+
+ring: all
+	signoff sim signoff/pocband.toml ring --corner tt_1v80_27c
+
+clean:
+	rm -rf build

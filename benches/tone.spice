@@ -1,0 +1,54 @@
+pocband gain at 100 kHz, trim code 2
+.include $ROOT/spice/pocband.spice
+.include $ROOT/benches/pocband_cal_cosim.inc
+
+* tone from the rising clock edge of cycle 96, the start of p1, and 2100 cycles to 274.51 us
+.param ttone = {10n + 96*125n}
+
+* supply ramp from zero
+vsup vdd 0 pwl(0 0 1u {vdd})
+
+* 8 MHz clock, 1 ns edges
+vclk clks 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+rclk clks clk 50
+
+* 100 mV peak differential at 100 kHz, centred on vcm, 1 kohm a side
+vsig sig 0 sin(0 0.1 100k {ttone} 0 0)
+binp inps 0 v = v(vcm) + 0.5*v(sig)
+binn inns 0 v = v(vcm) - 0.5*v(sig)
+rinp inps inp 1k
+rinn inns inn 1k
+
+* threshold 400 mV differential on vcm
+bthp thps 0 v = v(vcm) + 0.2
+bthn thns 0 v = v(vcm) - 0.2
+rthp thps thp 1k
+rthn thns thn 1k
+
+* output load
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+
+* logic held in reset for 2 us, then idle at its reset code
+vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
+vstart cal_start 0 0
+xcal vdd clk rst_n cal_start cmp t0 t1 t2 t3 cmp_en cal_done cal_low cal_high pocband_cal_cosim
+
+xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
+
+.options interp
+.control
+save clk outp outn inps inns vsup#branch
+tran 2.5n 274.51u
+meas tran x_supply avg i(vsup) from=262.01u to=274.51u
+meas tran x_vdd avg v(vdd) from=262.01u to=274.51u
+let power_mw = -x_supply*x_vdd*1e3
+echo "power_mw = $&power_mw"
+let clk = v(clk)
+let bp = v(outp) - v(outn)
+let in = v(inps) - v(inns)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt clk bp in
+.endc
+.end
