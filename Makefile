@@ -10,7 +10,7 @@ logic: build/pocband_cal.vvp
 
 build/pocband_cal.vvp: rtl/pocband_cal.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -s pocband_cal -o $@ $<
 
 unit:
 	$(PYTHON) -m pytest -q tests
