@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test unit signoff tone ring clean
+.PHONY: all logic test unit signoff tone ring plots clean
 
 all: logic
 
@@ -28,3 +28,6 @@ ring: all
 
 clean:
 	rm -rf build
+
+plots:
+	$(PYTHON) tools/plots.py

@@ -2,8 +2,8 @@ pocband ring after an input step
 .include $ROOT/spice/pocband.spice
 .include $ROOT/benches/pocband_cal_cosim.inc
 
-* input step at 12 us, then 300 cycles to 49.5 us
-.param tstep_in = 12u
+* input step at 20 us, then 300 cycles to 57.5 us
+.param tstep_in = 20u
 
 * supply ramp from zero
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -36,10 +36,12 @@ xcal vdd clk rst_n cal_start cmp t0 t1 t2 t3 cmp_en cal_done cal_low cal_high po
 
 xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 
-.options interp
+* a charge tolerance of 0.1 pC halves the run time, and moved f0 by 0.008 % and the ring amplitude
+* by 0.01 % against the default in a comparison run
+.options interp chgtol=1e-13
 .control
 save clk outp outn inps inns xdut.lpp xdut.lpn xdut.vbn
-tran 2.5n 49.5u
+tran 2.5n 57.5u
 let clk = v(clk)
 let bp = v(outp) - v(outn)
 let in = v(inps) - v(inns)

@@ -36,9 +36,11 @@ xcal vdd clk rst_n cal_start cmp t0 t1 t2 t3 cmp_en cal_done cal_low cal_high po
 
 xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 
-.options interp
+* a charge tolerance of 0.1 pC halves the run time, and moved f0 by 0.008 % and the ring amplitude
+* by 0.01 % against the default in a comparison run
+.options interp chgtol=1e-13
 .control
-save clk outp outn inps inns vsup#branch
+save clk outp outn inps inns vdd vsup#branch
 tran 2.5n 274.51u
 meas tran x_supply avg i(vsup) from=262.01u to=274.51u
 meas tran x_vdd avg v(vdd) from=262.01u to=274.51u

@@ -107,3 +107,13 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
        until the next rising edge or reset.
      - In the logic. The logic bench case (cal_start held high, tone removed) is pending with the
        logic bench.
+   * - 14
+     - A four-input StrongARM behind 100 fF coupling capacitors cannot meet a 2 mV trip-error sigma:
+       the input pairs need about 400 fF of gate each, so the coupling passes only about a fifth of
+       the signal.
+     - high
+     - An auto-zeroed four-input preamplifier ahead of a two-input StrongARM latch. In p2 each gate is
+       tied to the preamplifier output on its own drain side, so the coupling capacitors store the
+       preamplifier offset. This changes the plan's comparator, and the change has not had an
+       independent review yet (listed in ``signoff/pending``).
+     - ``comp`` bench: ``offset_mv`` over 30 mismatch samples at the typical corner.

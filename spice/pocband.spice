@@ -2,11 +2,11 @@
 
 .subckt pocband vdd vss inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm
 
-xbias vdd vss vbn vbp vbpc vbnc vcm vcmi pocband_bias
+xbias vdd vss vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
 xclk vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc pocband_clkgen
 
 * capacitor arrays and switches of both integrators
-xcore vdd vss inp inn outp outn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3
+xcore vdd vss inp inn outp outn lpp lpn g1p g1n g2p g2n vcms vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3
 + pocband_core
 
 * g1p carries the capacitor to outp, so it is the inverting input

@@ -30,7 +30,7 @@ xe2dp p2e e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * main phases, delayed from the early ones by an rc stage
 * p1 is driven from p1b, so it is the last main edge and the non-overlap delay starts from it
-xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=16 $ early-phase lead, 1.0 to 1.9 ns
+xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=13 $ early-phase lead, 1 to 2 ns
 xm1c m1r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm1bn m1y m1r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1bp m1y m1r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -41,7 +41,7 @@ xm1dp p1b m1z vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 xm1en p1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.2 pf of nfet gates
 xm1ep p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=16
+xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=13
 xm2c m2r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm2bn m2y m2r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2bp m2y m2r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -55,13 +55,13 @@ xm2ep p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * non-overlap delays, from each main phase back to the other nor
 xf1an f1a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1ap f1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf1r f1a f1r vss sky130_fd_pr__res_high_po_0p35 l=13 $ non-overlap, 2.3 ns at ff to 4.8 ns at ss with the full switch load
+xf1r f1a f1r vss sky130_fd_pr__res_high_po_0p35 l=11 $ non-overlap, 2 to 5 ns with the full switch load
 xf1c f1r vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xf1bn f1 f1r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1bp f1 f1r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xf2an f2a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2ap f2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf2r f2a f2r vss sky130_fd_pr__res_high_po_0p35 l=13
+xf2r f2a f2r vss sky130_fd_pr__res_high_po_0p35 l=11
 xf2c f2r vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xf2bn f2 f2r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2bp f2 f2r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -4,11 +4,11 @@
 + p1 p1b p2 p2b p1e p2e t0 t1 t2 t3
 
 * signal-side transmission gates
-.param wn_cs=8 wp_cs=24 $ cs1 and cs3, peak 1.2 kohm at ss 1.62 v -40 c
+.param wn_cs=16 wp_cs=48 $ cs1 and cs3, 0.6 kohm at ss 1.62 v -40 c, for integrator 2 settling
 .param wn_sm=4 wp_sm=12 $ cin, cs2 and trim, peak 2.5 kohm at ss 1.62 v -40 c
 
 * virtual-ground switches, source near vcmi
-.param wv_cs=3 $ 0.4 kohm at ss 1.62 v -40 c
+.param wv_cs=6 $ 0.2 kohm at ss 1.62 v -40 c
 .param wv_cin=2 $ 0.6 kohm, carries cin and the trim units
 .param wv_cs2=1 $ 1.2 kohm, 98 ff only
 

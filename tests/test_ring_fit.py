@@ -54,9 +54,10 @@ def test_startup_takes_the_slowest_signal(tmp_path):
         assert figures["startup_us"] == pytest.approx(6.0, abs=0.15)
 
 
-def test_not_settled_before_step_fails(tmp_path):
-    with pytest.raises(MeasurementError):
-        measured(tmp_path, cm_settle=25e-6)
+def test_not_settled_before_step_leaves_startup_out(tmp_path):
+    figures = measured(tmp_path, cm_settle=25e-6)
+    assert "startup_us" not in figures
+    assert figures["f0_khz"] == pytest.approx(100.0, rel=1e-3)
 
 
 def run_script(folder):
@@ -70,6 +71,14 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["f0_khz"]) == pytest.approx(100.0, rel=1e-3)
+
+
+def test_script_names_an_unsettled_startup(tmp_path):
+    synthetic.write_table(tmp_path / "ring.txt", synthetic.ring(cm_settle=25e-6))
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    assert "startup_us" not in result.stdout
+    assert "startup_us not measured" in result.stderr
 
 
 def test_missing_file_fails(tmp_path):

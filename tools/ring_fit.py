@@ -74,11 +74,19 @@ def measure(path):
         raise MeasurementError("too few cycles before the input step")
     levels = [np.interp(instants[before], table["time"], table[name]) for name in ("vbn", "bpcm", "lpcm")]
     bias_tolerance = BIAS_TOLERANCE * abs(np.mean(levels[0][-10:]))
-    t_start = startup(instants[before], levels, [bias_tolerance, CM_TOLERANCE, CM_TOLERANCE])
 
     after = instants > t_step + SKIP_CYCLES * period
     f0, q = pole_fit(bp[after], 1 / period)
-    return {"f0_khz": f0 / 1e3, "q": q, "startup_us": t_start * 1e6}
+    figures = {"f0_khz": f0 / 1e3, "q": q}
+
+    # a start-up that has not settled before the step leaves its figure unprinted, so its row fails
+    # while f0 and q are still judged
+    try:
+        t_start = startup(instants[before], levels, [bias_tolerance, CM_TOLERANCE, CM_TOLERANCE])
+        figures["startup_us"] = t_start * 1e6
+    except MeasurementError as error:
+        print(f"startup_us not measured: {error}", file=sys.stderr)
+    return figures
 
 
 def main():

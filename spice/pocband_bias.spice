@@ -1,0 +1,63 @@
+.subckt pocband_bias vdd vss vbn vbp vbpc vbnc vcm vcms vcmi
+
+* beta multiplier, lvt devices at the current density of the ota input pair
+xcore1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 15 uA at tt
+xcore2 vbn pg deg deg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ k = 4
+xrdeg vdd deg vss sky130_fd_pr__res_high_po_1p41 l=36 $ 8.6 kohm, ota gm 1.2 ms at ss -40 c
+xmir1 pg vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmir2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ density of the ota sinks
+
+* start-up, pulls pg low until vbn rises
+xsup su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 ua
+xsdn su vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xskick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbp
+xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/17 of the ota tail
+
+* vbpc at half the core current, a cascode replica lifted by ir so the ota sources keep about 0.25 v
+xnbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrbpc dpc vbpc vss sky130_fd_pr__res_high_po_0p35 l=48
+xdbpc dpc dpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1/12 of the ota cascode
+
+* vbnc, a long narrow diode that tracks the sink saturation voltage over corners
+xpbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ sinks 65 to 80 mv out of triode
+
+* decoupling
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbpc vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* switch common-mode divider of 16 equal units, so the taps can move in steps of vdd/16
+xr1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=3.75 $ 3.75 kohm, 30 ua in the chain against the sampling charge
+xr2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr8 d7 vcms vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr9 vcms d9 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr10 d9 d10 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr11 d10 d11 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr12 d11 vcmi vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr13 vcmi d13 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr14 d13 d14 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr15 d14 d15 vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xr16 d15 vss vss sky130_fd_pr__res_high_po_0p35 l=3.75
+xcvcms vcms vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pf, 165 ns with the divider
+xcvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+
+* common-mode reference for the feedback loops and the comparator
+* the sampling capacitors dump several pF of common-mode charge into vcms every cycle, and a feedback
+* reference on that node lets the output common modes drag their own target, so vcm has its own chain
+xq1 vdd q1 vss sky130_fd_pr__res_high_po_0p35 l=60 $ 60 kohm, 7.5 ua in the chain
+xq2 q1 vcm vss sky130_fd_pr__res_high_po_0p35 l=60
+xq3 vcm q3 vss sky130_fd_pr__res_high_po_0p35 l=60
+xq4 q3 vss vss sky130_fd_pr__res_high_po_0p35 l=60
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pf against the feedback sampling caps
+
+.ends pocband_bias

@@ -26,3 +26,49 @@ into a 1 pF capacitor, and the bench reads its voltage (375.87 fF).
 **Results lost in control loops.** Every `op`, `ac` or `tran` makes a new plot, so vectors kept in a
 loop disappeared, and `.param` values cannot be read from a control block. Results are kept in a plot
 made by `setplot new`, and parameters are read through dummy sources.
+
+## OTA and bias
+
+**Bias current falls with cold.** gm was 0.92 mS at ss_1v62_m40c with 0.56 mW an OTA at typical, because
+the beta-multiplier current at ss, -40 C is 0.58 of its typical value. A shorter degeneration resistor
+gives 1.23 mS at ss, at the cost of 0.67 mW an OTA at typical. A current that rises when cold (a
+threshold-over-resistor branch) is the better fix.
+
+**Input pair too wide.** Integrator 1 settled in 58 ns with a 300 um pair and in 38 ns with 200 um in
+the same bench. The cause was not found.
+
+**Input pair in triode at ff.** Gain fell to 40 dB at ff_1v98_85c. vbnc came from a diode lifted by a
+resistor drop that tracks the bias current, so the folding node sat at 0.62 V. A long, narrow diode
+(0.6 by 0.7 um) leaves 65 to 80 mV of sink margin at every corner.
+
+**Output common-mode offset.** The output common mode sat about 20 mV low at typical, from the sink
+mirror ratio and channel-length modulation. Both sink halves are now 16.5 um.
+
+**Narrow mirror moved the tail.** Halving the vbp branch with a 1.5 um mirror moved the tail current by
+15 to 27 %. It was reverted, and bias power was cut in the vbpc branch and the divider instead.
+
+**Settle bench would not start.** The 1 GH bench inductors that give the operating point stopped the
+transient with "timestep too small". Bench switches now open them at 2 ns.
+
+**False operating point in the settle bench.** vcm came out at -0.68 V with switch junctions forward
+biased, because bench drives referenced the vcm and vcmi pins. They now reference vdd/2 and vdd/4.
+
+## Whole circuit
+
+**Common modes ring after power-up.** In the first ring run both output common modes overshot to
+1.40 V and rang with a period of about 16 us, and vcm and vcmi rang with them. The 7.5 uA divider
+(60 kOhm at vcm) is weak against the sampling capacitors, which move several pF of common-mode charge
+between the outputs, vcm and vcmi every cycle. With the divider four times stiffer the ringing is gone,
+but the output common modes still start near 1.1 V and settle with a time constant of about 2 us,
+which is the rate at which the right-plate resets to vcmi pull the floating virtual grounds back (Cs/C
+of 0.07 to 0.09 a cycle). The start-up row stays open (see `doc/attempts/`).
+
+**Whole-circuit runs too slow.** A ring run of 396 cycles took 7.7 minutes (1.1 s a cycle, about 270
+time points a cycle, most in the first 10 ns after each phase edge). A charge tolerance of 0.1 pC
+(chgtol) halves it, and moved f0 by 0.008 % and the ring amplitude by 0.01 % in a comparison run at
+typical, so the ring and tone decks use it.
+
+**Settling against clock timing.** Doubling the Cs1 and Cs3 switches (16/48 um, virtual-ground switch
+6 um) brought integrator 2 from 54.0 to 45.9 ns and integrator 1 from 60.6 to 53.8 ns at ss_1v62_m40c,
+and pushed the non-overlap to 5.09 ns and the early lead to 2.19 ns there. The clock generator's delay
+resistors were shortened to bring both back into their windows.
