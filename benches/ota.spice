@@ -60,9 +60,11 @@ bsh2p sh2p 0 v = v(vdd)/4 + (v(lpp) - v(lpn))/2
 bsh2n sh2n 0 v = v(vdd)/4 - (v(lpp) - v(lpn))/2
 lsh2p sh2p g2p 1e9
 lsh2n sh2n g2n 1e9
-bcm1 cm1 0 v = v(vbn) + (v(bpp) + v(bpn))/2 - v(vcm)
+* the feedback drive is kept at or above ground: at ff in p2 a negative cmfb turned the off p1 switch
+* of the cmfb sampler on and pulled vbn below ground, a false operating point of the bench alone
+bcm1 cm1 0 v = max(0, v(vbn) + (v(bpp) + v(bpn))/2 - v(vcm))
 lcm1 cm1 xota1.cmfb 1e9
-bcm2 cm2 0 v = v(vbn) + (v(lpp) + v(lpn))/2 - v(vcm)
+bcm2 cm2 0 v = max(0, v(vbn) + (v(lpp) + v(lpn))/2 - v(vcm))
 lcm2 cm2 xota2.cmfb 1e9
 
 * cmfb probe: current injection and gm cancellation on the ac part of the cmfb node

@@ -149,4 +149,10 @@ xb3epn cinln t3b b3ln vdd sky130_fd_pr__pfet_01v8_lvt w={wp_sm} l=0.35 ad={0.29*
 xb3dnn vcm t3b b3ln vss sky130_fd_pr__nfet_01v8_lvt w={wn_sm} l=0.15 ad={0.29*wn_sm} as={0.29*wn_sm} pd={2*(wn_sm+0.29)} ps={2*(wn_sm+0.29)}
 xb3dpn vcm t3 b3ln vdd sky130_fd_pr__pfet_01v8_lvt w={wp_sm} l=0.35 ad={0.29*wp_sm} as={0.29*wp_sm} pd={2*(wp_sm+0.29)} ps={2*(wp_sm+0.29)}
 
+* integrator 2 hold-phase compensation
+* in p2 only c2 and the input capacitance close the loop of OTA2, so its margin there is the lowest
+* of the filter, and a small load on the lowpass outputs alone restores it
+xclpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf
+xclpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
 .ends pocband_core

@@ -1,9 +1,9 @@
 .subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b
 
 * input pair and tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=1 ad=48.72 as=48.72 pd=336.58 ps=336.58 $ 250 ua at tt, 0.55 v spare at ss -40 c
-xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=10 ad=29 as=34.8 pd=108.6 ps=130.3 $ gm 1.23 ms at ss -40 c
-xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=10 ad=29 as=34.8 pd=108.6 ps=130.3
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=195 l=1 ad=56.55 as=56.55 pd=390.58 ps=390.58 $ 290 ua at tt for integrator 1 settling at ss -40 c
+xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=10 ad=43.5 as=52.2 pd=162.9 ps=195.5 $ gm for 50 ns settling of integrator 1 at ss -40 c
+xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=10 ad=43.5 as=52.2 pd=162.9 ps=195.5
 
 * folding sinks, half on vbn and half on the cmfb node
 xsinkp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58 $ half of tail/2 + cascode current

@@ -72,3 +72,29 @@ typical, so the ring and tone decks use it.
 6 um) brought integrator 2 from 54.0 to 45.9 ns and integrator 1 from 60.6 to 53.8 ns at ss_1v62_m40c,
 and pushed the non-overlap to 5.09 ns and the early lead to 2.19 ns there. The clock generator's delay
 resistors were shortened to bring both back into their windows.
+
+**Output common modes dragged their own reference.** With the stiffer divider the output common modes
+still rose to 1.19 V at power-up and took 14.9 us to settle. A power-on reset of the virtual grounds
+did not help, which showed that the outputs were following vcm. The sampling capacitors dumped their
+common-mode charge into vcm, which was also the reference of both common-mode feedback loops. vcm now
+has its own divider, and the sampling capacitors use vcms and vcmi. Start-up fell to 2.6 us at
+typical.
+
+**Integrator 1 slow.** Integrator 1 settled in 53.6 ns at ss_1v62_m40c against 50 ns. Its output
+first jumps the wrong way by about 2.6 times the step through C1 and then settles with a 6.2 ns time
+constant. A wider input pair with more tail current brought it to 48.3 ns. The higher transconductance
+left integrator 2 with 60.3 degrees in its hold phase, and 0.2 pF on each lowpass output restored 69
+degrees.
+
+**False operating point in the ota bench.** At ff_1v98_85c in p2 the bench found vbn at -0.56 V. The
+ideal drive that gives the cmfb node its DC went negative, turned on the off p1 switch of the cmfb
+sampler through its source and pulled vbn down with it. The drive is now kept at or above ground.
+
+## Attempts
+
+| Row | Attempt | Record | Figure |
+|---|---|---|---|
+| startup | 1, stiffer common-mode divider | doc/attempts/startup-1.md | 14.9 us (schematic, ring, tt_1v80_27c) |
+| startup | 2, separate common-mode reference | doc/attempts/startup-2.md | 2.56 us (schematic, ring, tt_1v80_27c), met |
+| settle_int1 | 1, wider Cs1 and Cs3 switches | doc/attempts/settle_int1-1.md | 53.6 ns (schematic, settle, ss_1v62_m40c) |
+| settle_int1 | 2, wider input pair and more tail current, 0.2 pF on the lowpass outputs | doc/attempts/settle_int1-2.md | 48.3 ns (schematic, settle, ss_1v62_m40c), met |
