@@ -25,7 +25,55 @@ Q, and Cin sets the peak gain at Cin/Cs2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/pocband.toml` (the `make test` of CI on a clean
+clone), on the schematic with estimated junction areas: no block is drawn yet, so no figure comes
+from an extracted layout. The verdict of that run is SIGNOFF OPEN, with the open items of
+`signoff/pending`.
+
+| Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Status |
+|---|---|---|---|---|---|
+| f0, from the ring | 98.0 to 102.0 kHz | 100.03 | 100.05 | 99.97 | met (schematic) |
+| Q, from the ring | | 15.33 | 15.35 | 15.09 | information |
+| Start-up | at most 10 us | 2.31 | 5.81 | 3.06 | met |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 48.3 | | met |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.2 | | met |
+| OTA DC gain, both | at least 50 dB | 58.3 | 58.7 | 55.2 | met |
+| OTA1 phase margin, lower of p1 and p2 | at least 60 deg | 75.9 | 75.2 | 76.6 | met |
+| OTA2 phase margin, lower of p1 and p2 | at least 60 deg | 69.7 | 69.0 | 70.0 | met |
+| OTA1 common-mode phase margin | at least 60 deg | 92.4 | 91.9 | 93.1 | met |
+| OTA2 common-mode phase margin | at least 60 deg | 87.6 | 85.6 | 89.1 | met |
+| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -2.74 to 2.93 | | | met |
+| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.57 | | | met |
+| Power while filtering | at most 2.0 mW | 1.90 | | | met |
+| Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws (model) | at least 99 % | | | | open: model not built |
+| Model against transistors at cycle 300 | at most 0.3 dB | | | | open: agree bench not built |
+| Logic bench failures, reset unknowns, flow slack and violations | 0, 0, >= 0 ns, 0 | | | | open: not built |
+| Output noise, 10 kHz to 1 MHz (stretch) | at most 200 uVrms | | | | open: model not built |
+
+Design checks of the project (stretch rows, printed, gating nothing):
+
+| Check | Target | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
+|---|---|---|---|---|
+| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.03 | 100.05 | 99.97 |
+| OTA phase margin at ss, OTA1 and OTA2 | at least 70 deg | | 75.2 and 69.0 (OTA2 missed) | |
+| Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.13, 2.14 | 0.31, 0.82, 0.41 |
+| Trim step, smallest and largest | 6 to 10 fF | 8.00, 8.02 | 9.32, 9.77 | 6.50, 6.81 |
+| Input capacitor at code 0 and 15 | | 375.9, 496.0 fF | 424.9, 567.8 fF | 329.9, 429.9 fF |
+| Clock non-overlap | 2 to 5 ns | 2.97 | 4.79 | 2.22 |
+| Early-phase lead | 1 to 2 ns | 1.38 | 1.96 | 1.17 |
+| Shorter phase | at least 55 ns | 59.5 | 57.6 | 60.3 |
+| Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.19 / -0.22 | 0.75 / -0.81 | -0.84 / 0.72 |
+
+The ff column of the switch row is at 1.62 V. The OTA gain misses its 60 dB design target (55.2 dB at
+ff), and OTA1 and OTA2 draw 0.74 mW each at typical, above the plan's 0.65 and 0.55 mW, to meet the
+settling row at ss. The run takes about 23 minutes on 8 cores, most of it the 2,100-cycle tone run.
+
+![Bandpass output after the input step](doc/ring_tt.png)
+
+The ring also shows the ringing left by the supply ramp, which has the same poles and is part of the
+fit.
+
+![Gain at 100 kHz](doc/tone_tt.png)
 
 ## Set-up
 
@@ -35,7 +83,7 @@ d_cosim, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `.ci/run` install
 
 | Command | What it does |
 |---|---|
-| `make tone` | builds the calibration logic and runs the whole circuit on transistors with a 100 kHz tone at the typical corner (about 40 minutes), printing gain_db and power_mw |
+| `make tone` | builds the calibration logic and runs the whole circuit on transistors with a 100 kHz tone at the typical corner (about 20 minutes), printing gain_db and power_mw |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -48,11 +96,45 @@ One block a file in `spice/`, each a hand-written subcircuit. The top level `poc
 is included by the benches. The calibration logic is SystemVerilog, simulated in the whole-circuit
 benches through ngspice's d_cosim with Icarus.
 
-BLOCK_TABLE
+| Block | Contents | Ports |
+|---|---|---|
+| pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 7.5 uA divider for the common-mode reference vcm and a 30 uA divider for the switch levels vcms and vcmi, MIM decoupling | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
+| pocband_ota | folded cascode, pfet_01v8_lvt input pair, switched-capacitor common-mode feedback against vcm | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b |
+| pocband_clkgen | non-overlapping phases (p1 while clk is high), early phases, comparator strobe in the second half of p1 gated by cmp_en | vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc |
+| pocband_comp | auto-zeroed four-input preamplifier, StrongARM latch and SR latch, each input coupled through a 102 fF MIM, output low while en is low | vdd vss inp inn refp refn vcm p1 p2 pc en out |
+| pocband_core | both integrators' capacitor arrays, their switches, the input trim and 0.2 pF on each lowpass output for the hold-phase margin of OTA2 | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
+| pocband | top level of the blocks above (the core's vcm port is on vcms) | vdd vss inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm |
+| pocband_cal | SystemVerilog successive-approximation trim search (rtl/) | clk rst_n cal_start cmp trim[3:0] cmp_en cal_done cal_low cal_high |
+
+Capacitors per side, all sky130_fd_pr__cap_mim_m3_1:
+
+| Capacitor | Value | Built from | p1 | p2 |
+|---|---|---|---|---|
+| C1, C2 | 20.0 pF | 127 units of 8.725 x 8.725 um | integrator 2 integrates | integrator 1 integrates |
+| Cs1 | 1.575 pF | 10 units | charges the virtual ground of OTA2 | samples the bandpass output |
+| Cs3 | 1.575 pF | 10 units | samples the lowpass output | charges the virtual ground of OTA1, crossed |
+| Cs2 | 98.2 fF | 6.86 x 6.86 um | both plates reset | across C1 |
+| Cin | 376 fF + 8 fF x code | 13.56 x 13.56 um, trim bits of 1, 2 and 4 units of 2.68 x 2.68 um, bit 0 as 17.25 fF less 9.25 fF cross-coupled | samples the input | charges the virtual ground of OTA1 |
 
 ## Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of the limits file
+(tt_1v80_27c, ss_1v62_m40c with res and cap high, ff_1v98_85c with res and cap low).
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| ring | whole circuit with the logic, supply ramp from 0, input step of -100 to +100 mV at 20 us, 300 cycles of ring; `tools/ring_fit.py` fits one complex pole pair to the output held late in p1 | f0_khz, q, startup_us |
+| tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 2,100 cycles; `tools/tone_read.py` reads half the peak-to-peak of the last two periods | gain_db, power_mw |
+| ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2 | int1_gain_db, int1_pm_deg, int1_cm_pm_deg and the same for int2 (margins are the lower of the two phases) |
+| settle | each integrator with core, clock generator and OTAs at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
+| switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |
+| trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |
+| clock | clock generator with the core and the other gate loads | clk_nonoverlap_ns, clk_early_lead_ns, clk_phase_ns, clk_strobe_rise_ns |
+| comp | binary search of the trip point at the 400 mV threshold, and with the threshold common mode 10 mV above and below vcm | offset_mv, offset_cmhi_mv, offset_cmlo_mv |
+
+The whole-circuit decks use a charge tolerance of 0.1 pC, which halves their run time and moved f0 by
+0.008 % and the ring amplitude by 0.01 % against the default in a comparison run. The logic is a
+digital model in those runs, so its own power is not in power_mw.
 
 ## Calibration
 
