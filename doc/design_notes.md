@@ -98,3 +98,10 @@ sampler through its source and pulled vbn down with it. The drive is now kept at
 | startup | 2, separate common-mode reference | doc/attempts/startup-2.md | 2.56 us (schematic, ring, tt_1v80_27c), met |
 | settle_int1 | 1, wider Cs1 and Cs3 switches | doc/attempts/settle_int1-1.md | 53.6 ns (schematic, settle, ss_1v62_m40c) |
 | settle_int1 | 2, wider input pair and more tail current, 0.2 pF on the lowpass outputs | doc/attempts/settle_int1-2.md | 48.3 ns (schematic, settle, ss_1v62_m40c), met |
+
+## Open observations
+
+**Early lead of the pfet halves.** p1b rises about 0.2 ns before p1 falls, so the pfet half of each
+left-plate gate opens sooner than the early-lead figure says. Measured from p1b and p2b the lead is
+0.87 ns at ff_1v98_85c and 0.93 ns there at 1.62 V, under the 1 ns window. The clock bench reads the
+lead from p1 and p2 only, and the item is listed in `signoff/pending`.
