@@ -7,7 +7,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import held_samples, read_table, run  # noqa: E402
@@ -30,12 +29,6 @@ def load(bench, columns):
     return read_table(max(present, key=os.path.getmtime), columns)
 
 
-def held(table, signal):
-    instants, _ = held_samples(table, "clk", signal, 0)
-    period = np.median(np.diff(instants))
-    return held_samples(table, "clk", signal, 0.4 * period)
-
-
 def figure(bench):
     fig, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     fig.text(0.99, 0.01, FOOTER.format(bench=bench, corner=CORNER), ha="right", va="bottom", fontsize=6)
@@ -44,7 +37,7 @@ def figure(bench):
 
 def ring_plot():
     table = load("ring", ["clk", "bp", "in"])
-    instants, values = held(table, "bp")
+    instants, values = held_samples(table, "clk", "bp")
     fig, axis = figure("ring")
     axis.plot(instants * 1e6, values * 1e3, linewidth=0.8)
     axis.set_xlabel("time (us)")
@@ -57,8 +50,8 @@ def ring_plot():
 
 def tone_plot():
     table = load("tone", ["clk", "bp", "in"])
-    instants, output = held(table, "bp")
-    _, source = held(table, "in")
+    instants, output = held_samples(table, "clk", "bp")
+    _, source = held_samples(table, "clk", "in")
     fig, axis = figure("tone")
     axis.plot(instants * 1e6, output * 1e3, linewidth=0.6, label="outp - outn")
     axis.plot(instants * 1e6, source * 1e3, linewidth=0.6, label="input")

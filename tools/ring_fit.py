@@ -8,7 +8,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import MeasurementError, held_samples, read_table, report, run  # noqa: E402
 
-HOLD_DELAY = 0.4      # of a clock period after the rising edge, late in p1 while integrator 1 holds
 SKIP_CYCLES = 5       # after the input step, before the fit
 BIAS_TOLERANCE = 0.01  # of the settled bias voltage
 CM_TOLERANCE = 0.005  # V, each output common mode
@@ -64,9 +63,8 @@ def step_time(time, signal):
 
 def measure(path):
     table = read_table(path, ["clk", "bp", "in", "bpcm", "lpcm", "vbn"])
-    instants, bp = held_samples(table, "clk", "bp", 0)
+    instants, bp = held_samples(table, "clk", "bp")
     period = np.median(np.diff(instants))
-    instants, bp = held_samples(table, "clk", "bp", HOLD_DELAY * period)
     t_step = step_time(table["time"], table["in"])
 
     before = instants < t_step

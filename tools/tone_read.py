@@ -8,7 +8,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import MeasurementError, held_samples, read_table, report, run, to_db  # noqa: E402
 
-HOLD_DELAY = 0.4   # of a clock period after the rising edge, late in p1 while integrator 1 holds
 TONE_HZ = 100e3
 PERIODS = 2
 
@@ -25,10 +24,8 @@ def last_periods(instants, values, periods, tone_hz):
 
 
 def gain_db(table):
-    instants, _ = held_samples(table, "clk", "bp", 0)
-    period = np.median(np.diff(instants))
-    instants, output = held_samples(table, "clk", "bp", HOLD_DELAY * period)
-    _, source = held_samples(table, "clk", "in", HOLD_DELAY * period)
+    instants, output = held_samples(table, "clk", "bp")
+    _, source = held_samples(table, "clk", "in")
     output = last_periods(instants, output, PERIODS, TONE_HZ)
     source = last_periods(instants, source, PERIODS, TONE_HZ)
     return to_db(half_peak_to_peak(output) / half_peak_to_peak(source))

@@ -62,18 +62,22 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
-def held_samples(table, clock, signal, delay):
-    """Signal sampled at a fixed delay after every rising clock edge, with the instants."""
+# late in p1, while integrator 1 holds its output and nothing samples it
+HOLD_FRACTION = 0.4
+
+
+def held_samples(table, clock, signal, fraction=HOLD_FRACTION):
+    """Signal sampled once a cycle, a fraction of the clock period after every rising edge."""
     time = table["time"]
     swing = np.max(table[clock]) - np.min(table[clock])
     if swing <= 0:
         raise MeasurementError(f"{clock} does not toggle")
     threshold = np.min(table[clock]) + swing / 2
     edges = rising_edges(time, table[clock], threshold)
-    instants = edges + delay
+    if len(edges) < 3:
+        raise MeasurementError(f"{clock}: {len(edges)} edges")
+    instants = edges + fraction * np.median(np.diff(edges))
     instants = instants[instants <= time[-1]]
-    if len(instants) < 3:
-        raise MeasurementError(f"{clock}: {len(instants)} edges")
     return instants, sample(time, table[signal], instants)
 
 
