@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test unit signoff tone ring plots clean
+.PHONY: all logic test unit signoff tone ring plots clean layout layout-plot
 
 all: logic
 
@@ -31,3 +31,12 @@ clean:
 
 plots:
 	$(PYTHON) tools/plots.py
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/pocband_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pocband_core.tcl > build/layout/magic.log
+	test -s build/layout/pocband_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/png.py build/layout/pocband_core.gds doc/layout_core.png

@@ -114,12 +114,21 @@ let x_gap_p1_p2 = (x_p2_rise - x_p1_fall)*1e9
 let x_gap_p2_p1 = (x_p1_rise - x_p2_fall)*1e9
 let x_gap_p1b_p2b = (x_p2b_fall - x_p1b_rise)*1e9
 let x_gap_p2b_p1b = (x_p1b_fall - x_p2b_rise)*1e9
+let x_gap_p1_p2b = (x_p2b_fall - x_p1_fall)*1e9
+let x_gap_p1b_p2 = (x_p2_rise - x_p1b_rise)*1e9
+let x_gap_p2_p1b = (x_p1b_fall - x_p2_fall)*1e9
+let x_gap_p2b_p1 = (x_p1_rise - x_p2b_rise)*1e9
 let x_lead_p1 = (x_p1_fall - x_p1e_fall)*1e9
+let x_lead_p1b = (x_p1b_rise - x_p1e_fall)*1e9
 let x_lead_p2 = (x_p2_fall - x_p2e_fall)*1e9
+let x_lead_p2b = (x_p2b_rise - x_p2e_fall)*1e9
 let x_phase_p1 = (x_p1_fall - x_p1_rise)*1e9
 let x_phase_p2 = (x_p2_end - x_p2_rise)*1e9
+* both halves of a transmission gate count, so the gaps are also taken across the halves
 let nonoverlap = min(min(x_gap_p1_p2, x_gap_p2_p1), min(x_gap_p1b_p2b, x_gap_p2b_p1b))
-let lead = min(x_lead_p1, x_lead_p2)
+let nonoverlap = min(nonoverlap, min(min(x_gap_p1_p2b, x_gap_p1b_p2), min(x_gap_p2_p1b, x_gap_p2b_p1)))
+let lead = min(min(x_lead_p1, x_lead_p1b), min(x_lead_p2, x_lead_p2b))
+let lead_max = max(max(x_lead_p1, x_lead_p1b), max(x_lead_p2, x_lead_p2b))
 let phase = min(x_phase_p1, x_phase_p2)
 let strobe = (x_pc_rise - x_p1_rise)*1e9
 
@@ -127,10 +136,17 @@ echo "x_gap_p1_p2_ns = $&x_gap_p1_p2"
 echo "x_gap_p2_p1_ns = $&x_gap_p2_p1"
 echo "x_gap_p1b_p2b_ns = $&x_gap_p1b_p2b"
 echo "x_gap_p2b_p1b_ns = $&x_gap_p2b_p1b"
+echo "x_gap_p1_p2b_ns = $&x_gap_p1_p2b"
+echo "x_gap_p1b_p2_ns = $&x_gap_p1b_p2"
+echo "x_gap_p2_p1b_ns = $&x_gap_p2_p1b"
+echo "x_gap_p2b_p1_ns = $&x_gap_p2b_p1"
 echo "x_lead_p1_ns = $&x_lead_p1"
+echo "x_lead_p1b_ns = $&x_lead_p1b"
 echo "x_lead_p2_ns = $&x_lead_p2"
+echo "x_lead_p2b_ns = $&x_lead_p2b"
 echo "clk_nonoverlap_ns = $&nonoverlap"
 echo "clk_early_lead_ns = $&lead"
+echo "clk_early_lead_max_ns = $&lead_max"
 echo "clk_phase_ns = $&phase"
 echo "clk_strobe_rise_ns = $&strobe"
 .endc

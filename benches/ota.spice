@@ -87,6 +87,14 @@ bk2n 0 xota2.fn i = v(k2n)*v(hpo2)
 
 .control
 set num_threads=1
+foreach load 1 2
+  if $load = 1
+    alter clbp = 0
+    alter clbn = 0
+  else
+    alter clbp = 0.5p
+    alter clbn = 0.5p
+  end
 foreach state 1 2
   if $state = 1
     alter vsel dc = 1
@@ -98,18 +106,20 @@ foreach state 1 2
     let pwr1 = -i(vddo1)*v(vdd)*1e3
     let pwr2 = -i(vddo2)*v(vdd)*1e3
     let pwrb = -i(vddb)*v(vdd)*1e3
-    let gm1 = @m.xota1.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
-    let tailsat = (abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xtail.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-    let pairsat = (abs(@m.xota1.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+    let gm1 = (@m.xota1.xinpa.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xota1.xinpb.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xota1.xinpc.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xota1.xinpd.msky130_fd_pr__pfet_01v8_lvt[gm])*1e3
+    let tailsat = (abs(@m.xota1.xtaila.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xtaila.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+    let pairsat = (abs(@m.xota1.xinpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xinpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
     set pwr1 = $&pwr1
     set pwr2 = $&pwr2
     set pwrb = $&pwrb
     set gm1 = $&gm1
     set tailsat = $&tailsat
     set pairsat = $&pairsat
-    let cmerr = ((v(bpp) + v(bpn))/2 - v(vcm))*1e3
-    set cmerr = $&cmerr
   end
+  let cme = ((v(bpp) + v(bpn))/2 - v(vcm))*1e3
+  set ce1_$load$state = $&cme
+  let cme = ((v(lpp) + v(lpn))/2 - v(vcm))*1e3
+  set ce2_$load$state = $&cme
   let gcp1 = @m.xota1.xcmp.msky130_fd_pr__nfet_01v8[gm]
   let gcn1 = @m.xota1.xcmn.msky130_fd_pr__nfet_01v8[gm]
   let gcp2 = @m.xota2.xcmp.msky130_fd_pr__nfet_01v8[gm]
@@ -133,8 +143,8 @@ foreach state 1 2
   let av2 = db(mag((v(lpp) - v(lpn))/(v(a2p) - v(a2n))))
   let av1z = av1[0]
   let av2z = av2[0]
-  set av1_$state = $&av1z
-  set av2_$state = $&av2z
+  set av1_$load$state = $&av1z
+  set av2_$load$state = $&av2z
   set pv = $curplot
   alter vt1p ac = 0
   alter vt1n ac = 0
@@ -159,12 +169,15 @@ foreach state 1 2
   meas ac x_f2 when x_t2db=0 fall=1
   meas ac x_ph1 find x_t1ph at=x_f1
   meas ac x_ph2 find x_t2ph at=x_f2
+  * margins wrapped into (-180, 180]
   let pm = x_ph1 + 180
-  set pm1_$state = $&pm
+  let pm = pm - 360*ceil((pm - 180)/360)
+  set pm1_$load$state = $&pm
   let pm = x_ph2 + 180
-  set pm2_$state = $&pm
-  set f1_$state = $&x_f1
-  set f2_$state = $&x_f2
+  let pm = pm - 360*ceil((pm - 180)/360)
+  set pm2_$load$state = $&pm
+  set f1_$load$state = $&x_f1
+  set f2_$load$state = $&x_f2
   alter it1p ac = 0
   alter it1n ac = 0
   alter it2p ac = 0
@@ -191,11 +204,13 @@ foreach state 1 2
   meas ac x_phc1 find x_c1ph at=x_fc1
   meas ac x_phc2 find x_c2ph at=x_fc2
   let pm = x_phc1 + 180
-  set cm1_$state = $&pm
+  let pm = pm - 360*ceil((pm - 180)/360)
+  set cm1_$load$state = $&pm
   let pm = x_phc2 + 180
-  set cm2_$state = $&pm
-  set fc1_$state = $&x_fc1
-  set fc2_$state = $&x_fc2
+  let pm = pm - 360*ceil((pm - 180)/360)
+  set cm2_$load$state = $&pm
+  set fc1_$load$state = $&x_fc1
+  set fc2_$load$state = $&x_fc2
   alter icm1 ac = 0
   alter icm2 ac = 0
   alter vk1p dc = 0
@@ -203,58 +218,94 @@ foreach state 1 2
   alter vk2p dc = 0
   alter vk2n dc = 0
 end
+end
 
-* state 1 is p1, state 2 is p2, margins wrapped into (-180, 180]
-echo "x_ugf_hz int1 p1 $f1_1 p2 $f1_2 int2 p1 $f2_1 p2 $f2_2"
-echo "x_cm_ugf_hz int1 p1 $fc1_1 p2 $fc1_2 int2 p1 $fc2_1 p2 $fc2_2"
-let w = $pm1_1 - 360*ceil(($pm1_1 - 180)/360)
-set pm1_1 = $&w
-let w = $pm2_1 - 360*ceil(($pm2_1 - 180)/360)
-set pm2_1 = $&w
-let w = $cm1_1 - 360*ceil(($cm1_1 - 180)/360)
-set cm1_1 = $&w
-let w = $cm2_1 - 360*ceil(($cm2_1 - 180)/360)
-set cm2_1 = $&w
-let w = $pm1_2 - 360*ceil(($pm1_2 - 180)/360)
-set pm1_2 = $&w
-let w = $pm2_2 - 360*ceil(($pm2_2 - 180)/360)
-set pm2_2 = $&w
-let w = $cm1_2 - 360*ceil(($cm1_2 - 180)/360)
-set cm1_2 = $&w
-let w = $cm2_2 - 360*ceil(($cm2_2 - 180)/360)
-set cm2_2 = $&w
-echo "int1_pm_p1_deg = $pm1_1"
-echo "int2_pm_p1_deg = $pm2_1"
-echo "int1_cm_pm_p1_deg = $cm1_1"
-echo "int2_cm_pm_p1_deg = $cm2_1"
-echo "int1_pm_p2_deg = $pm1_2"
-echo "int2_pm_p2_deg = $pm2_2"
-echo "int1_cm_pm_p2_deg = $cm1_2"
-echo "int2_cm_pm_p2_deg = $cm2_2"
-compose w values $pm1_1 $pm1_2
+* load 1 has no external load, load 2 has 0.5 pF; state 1 is p1, state 2 is p2
+echo "x_ugf_hz int1 bare $f1_11 $f1_12 loaded $f1_21 $f1_22 int2 bare $f2_11 $f2_12 loaded $f2_21 $f2_22"
+echo "x_cm_ugf_hz int1 bare $fc1_11 $fc1_12 loaded $fc1_21 $fc1_22 int2 bare $fc2_11 $fc2_12 loaded $fc2_21 $fc2_22"
+
+* each phase at the worse of the two loads
+compose w values $pm1_11 $pm1_21
+let w = vecmin(w)
+echo "int1_pm_p1_deg = $&w"
+compose w values $pm1_12 $pm1_22
+let w = vecmin(w)
+echo "int1_pm_p2_deg = $&w"
+compose w values $pm2_11 $pm2_21
+let w = vecmin(w)
+echo "int2_pm_p1_deg = $&w"
+compose w values $pm2_12 $pm2_22
+let w = vecmin(w)
+echo "int2_pm_p2_deg = $&w"
+compose w values $cm1_11 $cm1_21
+let w = vecmin(w)
+echo "int1_cm_pm_p1_deg = $&w"
+compose w values $cm1_12 $cm1_22
+let w = vecmin(w)
+echo "int1_cm_pm_p2_deg = $&w"
+compose w values $cm2_11 $cm2_21
+let w = vecmin(w)
+echo "int2_cm_pm_p1_deg = $&w"
+compose w values $cm2_12 $cm2_22
+let w = vecmin(w)
+echo "int2_cm_pm_p2_deg = $&w"
+
+* each load at the worse of the two phases
+compose w values $pm1_11 $pm1_12
+let w = vecmin(w)
+echo "int1_pm_bare_deg = $&w"
+compose w values $pm1_21 $pm1_22
+let w = vecmin(w)
+echo "int1_pm_loaded_deg = $&w"
+compose w values $pm2_11 $pm2_12
+let w = vecmin(w)
+echo "int2_pm_bare_deg = $&w"
+compose w values $pm2_21 $pm2_22
+let w = vecmin(w)
+echo "int2_pm_loaded_deg = $&w"
+
+* worst over phases and loads
+compose w values $pm1_11 $pm1_12 $pm1_21 $pm1_22
 let w = vecmin(w)
 echo "int1_pm_deg = $&w"
-compose w values $pm2_1 $pm2_2
+compose w values $pm2_11 $pm2_12 $pm2_21 $pm2_22
 let w = vecmin(w)
 echo "int2_pm_deg = $&w"
-compose w values $cm1_1 $cm1_2
+compose w values $cm1_11 $cm1_12 $cm1_21 $cm1_22
 let w = vecmin(w)
 echo "int1_cm_pm_deg = $&w"
-compose w values $cm2_1 $cm2_2
+compose w values $cm2_11 $cm2_12 $cm2_21 $cm2_22
 let w = vecmin(w)
 echo "int2_cm_pm_deg = $&w"
-compose w values $av1_1 $av1_2
+compose w values $av1_11 $av1_12 $av1_21 $av1_22
 let w = vecmin(w)
 echo "int1_gain_db = $&w"
-compose w values $av2_1 $av2_2
+compose w values $av2_11 $av2_12 $av2_21 $av2_22
 let w = vecmin(w)
 echo "int2_gain_db = $&w"
+
+* signed common-mode error of larger magnitude
+compose w values $ce1_11 $ce1_12 $ce1_21 $ce1_22
+let lo = vecmin(w)
+let hi = vecmax(w)
+let e = hi
+if abs(lo) gt abs(hi)
+  let e = lo
+end
+echo "int1_cm_err_mv = $&e"
+compose w values $ce2_11 $ce2_12 $ce2_21 $ce2_22
+let lo = vecmin(w)
+let hi = vecmax(w)
+let e = hi
+if abs(lo) gt abs(hi)
+  let e = lo
+end
+echo "int2_cm_err_mv = $&e"
 echo "ota1_power_mw = $pwr1"
 echo "ota2_power_mw = $pwr2"
 echo "bias_power_mw = $pwrb"
 echo "ota1_gm_ms = $gm1"
 echo "ota1_tail_margin_mv = $tailsat"
 echo "ota1_pair_margin_mv = $pairsat"
-echo "ota1_cm_error_mv = $cmerr"
 .endc
 .end

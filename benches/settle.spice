@@ -54,6 +54,25 @@ bbpnb bpnsb 0 v = v(vdd)/2 - 0.25*v(bps)
 rbppb bppsb bppb 100
 rbpnb bpnsb bpnb 100
 
+* wiring of the drawn core, an allowance on every virtual ground and output until the extracted
+* core replaces the schematic here
+cwg1pa g1pa 0 0.15p
+cwg1na g1na 0 0.15p
+cwg2pa g2pa 0 0.15p
+cwg2na g2na 0 0.15p
+cwbppa bppa 0 0.3p
+cwbpna bpna 0 0.3p
+cwlppa lppa 0 0.3p
+cwlpna lpna 0 0.3p
+cwg1pb g1pb 0 0.15p
+cwg1nb g1nb 0 0.15p
+cwg2pb g2pb 0 0.15p
+cwg2nb g2nb 0 0.15p
+cwbppb bppb 0 0.3p
+cwbpnb bpnb 0 0.3p
+cwlppb lppb 0 0.3p
+cwlpnb lpnb 0 0.3p
+
 * dc paths, open after 1 ns
 vinit init 0 pwl(0 1 1n 1 2n 0)
 .model dcpath sw vt=0.5 vh=0.1 ron=1 roff=1e15

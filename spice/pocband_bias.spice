@@ -14,7 +14,7 @@ xskick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 
 * vbp
 xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/17 of the ota tail
+xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.4 l=2 ad=6.21 as=6.21 pd=43.38 ps=43.38 $ 1/18 of the ota tail, same length
 
 * vbpc at half the core current, a cascode replica lifted by ir so the ota sources keep about 0.25 v
 xnbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -24,6 +24,13 @@ xdbpc dpc dpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd
 * vbnc, a long narrow diode that tracks the sink saturation voltage over corners
 xpbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ sinks 65 to 80 mv out of triode
+
+* wire loads of the lines to both otas, 400 um of met2 at 0.12 ff/um
+cwvbn vbn vss 48f
+cwvbp vbp vss 48f
+cwvbpc vbpc vss 48f
+cwvbnc vbnc vss 48f
+cwvcm vcm vss 48f
 
 * decoupling
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -29,39 +29,46 @@ xe2dn p2e e2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xe2dp p2e e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * main phases, delayed from the early ones by an rc stage
-* p1 is driven from p1b, so it is the last main edge and the non-overlap delay starts from it
-xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=13 $ early-phase lead, 1 to 2 ns
+* p1 runs one light stage behind p1b and its last stage is sized to catch up, so both halves
+* of every left-plate gate fall within the early lead
+xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=24 $ early-phase lead, 1 to 2 ns
 xm1c m1r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xm1bn m1y m1r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1bp m1y m1r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm1cn m1z m1y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm1cp m1z m1y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1dn p1b m1z vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.7 pf of pfet gates
-xm1dp p1b m1z vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1en p1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.2 pf of nfet gates
-xm1ep p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the first stage is lvt, because standard devices at ss 1.62 v -40 c are both nearly off over a
+* third of the supply and stretch the lead on the slow rc edge
+xm1bn m1y m1r vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1bp m1y m1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1cn m1z m1y vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1cp m1z m1y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm1dn p1b m1z vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.7 pf of pfet gates
+xm1dp p1b m1z vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1kn m1k m1z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1kp m1k m1z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1en p1 m1k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.2 pf of nfet gates
+xm1ep p1 m1k vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=13
+xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=24
 xm2c m2r vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xm2bn m2y m2r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2bp m2y m2r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm2cn m2z m2y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2cp m2z m2y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2dn p2b m2z vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2dp p2b m2z vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2en p2 p2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2ep p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2bn m2y m2r vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2bp m2y m2r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2cn m2z m2y vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2cp m2z m2y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2dn p2b m2z vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2dp p2b m2z vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2kn m2k m2z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2kp m2k m2z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2en p2 m2k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2ep p2 m2k vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * non-overlap delays, from each main phase back to the other nor
 xf1an f1a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1ap f1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf1r f1a f1r vss sky130_fd_pr__res_high_po_0p35 l=11 $ non-overlap, 2 to 5 ns with the full switch load
+xf1r f1a f1r vss sky130_fd_pr__res_high_po_0p35 l=9 $ non-overlap, 2 to 5 ns with the full switch load
 xf1c f1r vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xf1bn f1 f1r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1bp f1 f1r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xf2an f2a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2ap f2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf2r f2a f2r vss sky130_fd_pr__res_high_po_0p35 l=11
+xf2r f2a f2r vss sky130_fd_pr__res_high_po_0p35 l=9
 xf2c f2r vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xf2bn f2 f2r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2bp f2 f2r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -81,5 +88,14 @@ xsap2 pcb sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xsap3 pcb cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsdn pc pcb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsdp pc pcb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads, 0.3 um met2 at 0.08 fF/um (17.5 aF/um2 and 37.8 aF/um an edge)
+cwp1 p1 vss 24f $ 300 um across the core to both otas and the comparator
+cwp1b p1b vss 24f
+cwp2 p2 vss 24f
+cwp2b p2b vss 24f
+cwp1e p1e vss 24f
+cwp2e p2e vss 24f
+cwpc pc vss 12f $ 150 um to the comparator
 
 .ends pocband_clkgen

@@ -54,9 +54,18 @@ xtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 xla vdd pa vss sky130_fd_pr__res_high_po_0p35 l=26.7 $ a third of the reference resistor
 xlb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=26.7
 
-* reference
-xrb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=80
+* reference, off while en is low
+* the tails follow nb, so the preamplifier goes off with it and pa and pb rest at vdd
+xrbs rbs clr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 mV at 10 uA
+xrb rbs nb vss sky130_fd_pr__res_high_po_0p35 l=80
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnbo nb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+cwinp inp vss 16f $ 200 um of met2 from the ota1 outputs at 0.08 fF/um
+cwinn inn vss 16f
+cwrefp refp vss 16f $ 200 um of met2 from the threshold pins at 0.08 fF/um
+cwrefn refn vss 16f
 
 * strongarm latch, oa falls when inp - inn is above refp - refn
 xlt lt pc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

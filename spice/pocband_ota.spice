@@ -1,15 +1,27 @@
 .subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b
 
-* input pair and tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=195 l=1 ad=56.55 as=56.55 pd=390.58 ps=390.58 $ 290 ua at tt for integrator 1 settling at ss -40 c
-xinp fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=10 ad=43.5 as=52.2 pd=162.9 ps=195.5 $ gm for 50 ns settling of integrator 1 at ss -40 c
-xinn fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=10 ad=43.5 as=52.2 pd=162.9 ps=195.5
+* tail, five instances within the 100 um bin of the kit's binned models
+xtaila tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24 $ 305 ua at tt; l = 2 keeps the ratio to the bias diode over corners
+xtailb tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
+xtailc tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
+xtaild tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
+xtaile tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
 
-* folding sinks, half on vbn and half on the cmfb node
-xsinkp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58 $ half of tail/2 + cascode current
-xsinkn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
-xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58 $ equal to the fixed half, cmfb sits at vbn
-xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* input pair, 300 um a side in four instances
+xinpa fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24 $ gm for 50 ns settling of integrator 1 at ss -40 c
+xinpb fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+xinpc fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+xinpd fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+xinna fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+xinnb fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+xinnc fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+xinnd fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+
+* folding sinks, all on the cmfb node
+* A part of the sinks fixed on vbn left the feedback too little range, so the output common mode
+* moved by 50 mV over corners. The whole sink now sits on cmfb and is sized for cmfb at vbn.
+xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ tail/2 + cascode current at the density of the vbn diode
+xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
 * cascodes and top current sources
 xncp outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short, keeps the fold pole near 600 mhz
@@ -18,6 +30,15 @@ xpcp outp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60
 xpcn outn vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsrcp pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 60 ua at tt
 xsrcn pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* wire loads, met2 0.3 um wide at 0.12 ff/um (0.08 to substrate, 0.04 to one neighbour)
+cwoutp outp vss 18f $ 150 um, through the block and on to the core
+cwoutn outn vss 18f
+cwinp inp vss 12f $ 100 um
+cwinn inn vss 12f
+cwfp fp vss 6f $ 50 um
+cwfn fn vss 6f
+cwtail tail vss 5f $ 40 um
 
 * cmfb sense capacitors
 xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86 $ 98 ff

@@ -47,11 +47,19 @@ def ring(f0=100e3, q=16.0, t_step=20e-6, cycles=460, offset=0.0, amplitude=0.05,
     }
 
 
-def tone(gain=4.0, start=2e-6, cycles=1200, offset=0.0, source_amplitude=0.1):
+def tone(gain=4.0, start=2e-6, cycles=1200, offset=0.0, source_amplitude=0.1, ringing=0.0, q=16.0,
+         f0=100.2e3):
+    """Tone switched on at start, with a natural mode of f0 and q that decays from ringing times the
+    settled amplitude."""
     time = time_grid(cycles)
     w = 2 * np.pi * 100e3
     running = time > start
     envelope = np.where(running, 1.0, 0.0)
-    source = source_amplitude * np.sin(w * (time - start)) * envelope
-    output = gain * source_amplitude * np.sin(w * (time - start) + 0.3) * envelope + offset
+    after = np.clip(time - start, 0, None)
+    source = source_amplitude * np.sin(w * after) * envelope
+    settled = gain * source_amplitude * np.sin(w * after + 0.3)
+    w0 = 2 * np.pi * f0
+    sigma = w0 / (2 * q)
+    natural = -ringing * gain * source_amplitude * np.exp(-sigma * after) * np.sin(w0 * after + 0.3)
+    output = (settled + natural) * envelope + offset
     return {"time": time, "clk": clock(time), "bp": output, "in": source}

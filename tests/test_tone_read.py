@@ -42,6 +42,33 @@ def test_short_run_fails():
         gain(cycles=100)
 
 
+def test_settling_tone_reads_the_settled_gain():
+    assert gain(ringing=1.0, cycles=900) == pytest.approx(12.04, abs=0.01)
+
+
+def test_settling_tone_is_not_read_at_its_last_period():
+    table = synthetic.tone(ringing=1.0, cycles=900)
+    assert tone_read.last_period_gain_db(table) < 11.5
+
+
+def test_settling_tone_of_half_the_gain():
+    assert gain(gain=2.0, ringing=1.0, cycles=900) == pytest.approx(6.02, abs=0.01)
+
+
+def test_ringing_from_above_and_below_agree():
+    assert gain(ringing=0.8, cycles=900) == pytest.approx(gain(ringing=-0.8, cycles=900), abs=0.01)
+
+
+def test_growing_output_fails():
+    with pytest.raises(tone_read.MeasurementError):
+        gain(ringing=1.0, q=-16.0, cycles=900)
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(tone_read.MeasurementError):
+        gain(start=60e-6, cycles=800)
+
+
 def run_script(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
@@ -51,9 +78,8 @@ def test_script_prints_gain(tmp_path):
     synthetic.write_table(tmp_path / "tone.txt", synthetic.tone())
     result = run_script(tmp_path)
     assert result.returncode == 0
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "gain_db"
-    assert float(value) == pytest.approx(12.04, abs=0.01)
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(12.04, abs=0.01)
 
 
 def test_missing_file_fails(tmp_path):

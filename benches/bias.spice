@@ -1,0 +1,76 @@
+pocband bias start-up with its loads under a slow and a fast supply ramp
+.include $ROOT/spice/pocband.spice
+
+* the whole circuit loads the bias, with the clock held low so that every switch rests in p2
+* and the comparator is powered down
+.param tramp = 1u
+
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vclk clk 0 0
+ven cmp_en 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+
+* input and threshold at the common mode, through their source resistance
+rinp inp vcm 1k
+rinn inn vcm 1k
+rthp thp vcm 1k
+rthn thn vcm 1k
+
+xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
+coutp outp 0 0.5p
+coutn outn 0 0.5p
+ccmp cmp 0 10f
+
+.control
+set num_threads=1
+
+* a bias that never starts reports the end of its run, so it fails any start-up limit
+let ramps = vector(2)
+let ramps[0] = 1e-6
+let ramps[1] = 1e-3
+let finishes = vector(2)
+let finishes[0] = 30e-6
+let finishes[1] = 1.2e-3
+let steps = vector(2)
+let steps[0] = 20e-9
+let steps[1] = 2e-6
+let starts = vector(2)
+let finals = vector(2)
+let k = 0
+while k < 2
+  let ramp = ramps[k]
+  let finish = finishes[k]
+  let step = steps[k]
+  alterparam tramp = $&ramp
+  reset
+  save vdd @m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id]
+  tran $&step $&finish 0 $&step
+  let current = v(@m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id])
+  let tail = 0.9 * finish
+  meas tran x_final avg current from=$&tail to=$&finish
+  let finals[k] = x_final
+  let starts[k] = finish
+  let target = 0.95 * finals[k]
+  let t95 = -1
+  meas tran t95 when current=$&target rise=last
+  if finals[k] > 1e-6
+    if t95 > 0
+      let starts[k] = t95
+    end
+  end
+  let k = k + 1
+end
+
+let start_fast = 1e6 * starts[0]
+let start_slow = 1e6 * starts[1]
+let ibias = 1e6 * finals[0]
+let ibias_slow = 1e6 * finals[1]
+echo "start_1us_us = $&start_fast"
+echo "start_1ms_us = $&start_slow"
+echo "ibias_ua = $&ibias"
+echo "x_ibias_1ms_ua = $&ibias_slow"
+.endc
+.end
