@@ -15,7 +15,7 @@ build/pocband_cal.vvp: rtl/pocband_cal.sv
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: all unit signoff

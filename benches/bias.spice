@@ -5,7 +5,8 @@ pocband bias start-up with its loads under a slow and a fast supply ramp
 * and the comparator is powered down
 .param tramp = 1u
 
-vsup vdd 0 pwl(0 0 {tramp} {vdd})
+* the dc value serves the operating point at full supply, the ramp the transients
+vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vclk clk 0 0
 ven cmp_en 0 0
 vt0 t0 0 0
@@ -27,7 +28,7 @@ ccmp cmp 0 10f
 .control
 set num_threads=1
 
-* a bias that never starts reports the end of its run, so it fails any start-up limit
+* vectors are made before the first analysis, so that every later plot sees them
 let ramps = vector(2)
 let ramps[0] = 1e-6
 let ramps[1] = 1e-3
@@ -39,7 +40,25 @@ let steps[0] = 20e-9
 let steps[1] = 2e-6
 let starts = vector(2)
 let finals = vector(2)
+let ramped = vector(2)
+let reference = 0
+let ramp = 0
+let finish = 0
+let step = 0
+let tail = 0
 let k = 0
+
+* bias current of the beta multiplier, its vbn diode, first at the live operating point at
+* full supply, the reference of both ramps
+op
+let reference = @m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id]
+if reference < 1e-6
+  echo "error: the operating point at full supply has no bias current"
+  quit 1
+end
+
+* a ramp counts as started at the last time that its current lies outside 5 % of the
+* reference, so a bias that never starts reports the end of its run
 while k < 2
   let ramp = ramps[k]
   let finish = finishes[k]
@@ -49,28 +68,31 @@ while k < 2
   save vdd @m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id]
   tran $&step $&finish 0 $&step
   let current = v(@m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id])
+  * gt, because a > in a let line redirects its output to a file
+  let outside = abs(current - reference) gt 0.05 * reference
+  let starts[k] = vecmax(time * outside)
   let tail = 0.9 * finish
   meas tran x_final avg current from=$&tail to=$&finish
   let finals[k] = x_final
-  let starts[k] = finish
-  let target = 0.95 * finals[k]
-  let t95 = -1
-  meas tran t95 when current=$&target rise=last
-  if finals[k] > 1e-6
-    if t95 > 0
-      let starts[k] = t95
-    end
-  end
+  let ramped[k] = v(vdd)[0]
   let k = k + 1
+end
+
+* both runs must start from a dead supply
+if vecmax(ramped) > 0.01
+  echo "error: the supply ramp does not start at zero"
+  quit 1
 end
 
 let start_fast = 1e6 * starts[0]
 let start_slow = 1e6 * starts[1]
 let ibias = 1e6 * finals[0]
 let ibias_slow = 1e6 * finals[1]
+let ibias_op = 1e6 * reference
 echo "start_1us_us = $&start_fast"
 echo "start_1ms_us = $&start_slow"
 echo "ibias_ua = $&ibias"
 echo "x_ibias_1ms_ua = $&ibias_slow"
+echo "x_ibias_op_ua = $&ibias_op"
 .endc
 .end

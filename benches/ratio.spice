@@ -58,6 +58,7 @@ rq2n q2n 0 1e12
 .option reltol=1e-5
 
 .control
+set num_threads=1
 save v(q1p) v(q1n) v(q2p) v(q2n) v(dref)
 tran 0.05n 1065n
 

@@ -25,7 +25,7 @@ xbiasa vdd 0 vbna vbpa vbpca vbnca vcma vcmsa vcmia pocband_bias
 xclka vdd 0 clk cmp_en p1a p1ba p2a p2ba p1ea p2ea pca pocband_clkgen
 xcorea vdd 0 inpa inna bppa bpna lppa lpna g1pa g1na g2pa g2na vcmsa vcmia p1a p1ba p2a p2ba p1ea p2ea
 + tcode tcode tcode tcode pocband_core
-xota1a vdd 0 g1na g1pa bppa bpna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba pocband_ota
+xota1a vdd 0 g1na g1pa bppa bpna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba pocband_ota wtail=95 wsink=42.5
 xota2a vdd 0 g2na g2pa dlpa dlna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba pocband_ota
 rinpa inpa vcma 1k
 rinna inna vcma 1k
@@ -43,7 +43,7 @@ xbiasb vdd 0 vbnb vbpb vbpcb vbncb vcmb vcmsb vcmib pocband_bias
 xclkb vdd 0 clk cmp_en p1b p1bb p2b p2bb p1eb p2eb pcb pocband_clkgen
 xcoreb vdd 0 inpb innb bppb bpnb lppb lpnb g1pb g1nb g2pb g2nb vcmsb vcmib p1b p1bb p2b p2bb p1eb p2eb
 + tcode tcode tcode tcode pocband_core
-xota1b vdd 0 g1nb g1pb dbpb dbnb vcmb vbnb vbpb vbpcb vbncb p1b p1bb p2b p2bb pocband_ota
+xota1b vdd 0 g1nb g1pb dbpb dbnb vcmb vbnb vbpb vbpcb vbncb p1b p1bb p2b p2bb pocband_ota wtail=95 wsink=42.5
 xota2b vdd 0 g2nb g2pb lppb lpnb vcmb vbnb vbpb vbpcb vbncb p1b p1bb p2b p2bb pocband_ota
 rinpb inpb vcmb 1k
 rinnb innb vcmb 1k
@@ -53,25 +53,6 @@ bbppb bppsb 0 v = v(vdd)/2 + 0.25*v(bps)
 bbpnb bpnsb 0 v = v(vdd)/2 - 0.25*v(bps)
 rbppb bppsb bppb 100
 rbpnb bpnsb bpnb 100
-
-* wiring of the drawn core, an allowance on every virtual ground and output until the extracted
-* core replaces the schematic here
-cwg1pa g1pa 0 0.15p
-cwg1na g1na 0 0.15p
-cwg2pa g2pa 0 0.15p
-cwg2na g2na 0 0.15p
-cwbppa bppa 0 0.3p
-cwbpna bpna 0 0.3p
-cwlppa lppa 0 0.3p
-cwlpna lpna 0 0.3p
-cwg1pb g1pb 0 0.15p
-cwg1nb g1nb 0 0.15p
-cwg2pb g2pb 0 0.15p
-cwg2nb g2nb 0 0.15p
-cwbppb bppb 0 0.3p
-cwbpnb bpnb 0 0.3p
-cwlppb lppb 0 0.3p
-cwlpnb lpnb 0 0.3p
 
 * dc paths, open after 1 ns
 vinit init 0 pwl(0 1 1n 1 2n 0)

@@ -57,6 +57,7 @@ rqp qp 0 1e12
 rqn qn 0 1e12
 
 .control
+set num_threads=1
 save v(qp) v(qn) v(vdd) v(dref)
 op
 set startplot = $curplot

@@ -51,10 +51,12 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
      - 300-cycle tone runs sit on the steep part of the ring-up, so small timing differences move
        the amplitude by more than the agreement limit.
      - high
-     - The tone bench runs 2,100 cycles from a p1 edge and reads half the peak-to-peak of the last
-       two periods. The agree bench will read both runs with one sine fit from one p1 edge.
-     - ``tests/test_tone_read.py``: known gain, offset, a start shifted by +- 1 us. The agree bench
-       and its planted model fault are pending.
+     - The tone bench runs 904 cycles from a p1 edge. ``tools/tone_read.py`` takes the phasor of
+       every tone period from the held samples and extrapolates their geometric approach to the
+       steady-state gain. The agree bench will read both runs with one fit from one p1 edge.
+     - ``tests/test_tone_read.py``: known gain, offset, a start shifted by +- 1 us, a ringing
+       approach read against the settled value, a growing output and too few periods, both of
+       which must fail. The agree bench and its planted model fault are pending.
    * - 6
      - With four trials the end-code flags cannot tell a correct part at code 0 from one 1.2 dB high.
      - medium

@@ -90,12 +90,12 @@ xsdn pc pcb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xsdp pc pcb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads, 0.3 um met2 at 0.08 fF/um (17.5 aF/um2 and 37.8 aF/um an edge)
-cwp1 p1 vss 24f $ 300 um across the core to both otas and the comparator
-cwp1b p1b vss 24f
-cwp2 p2 vss 24f
-cwp2b p2b vss 24f
-cwp1e p1e vss 24f
-cwp2e p2e vss 24f
-cwpc pc vss 12f $ 150 um to the comparator
+cwp1 p1 vss 24f $ 300 um at 0.08 fF/um, across the core to both otas and the comparator
+cwp1b p1b vss 24f $ 300 um at 0.08 fF/um
+cwp2 p2 vss 24f $ 300 um at 0.08 fF/um
+cwp2b p2b vss 24f $ 300 um at 0.08 fF/um
+cwp1e p1e vss 24f $ 300 um at 0.08 fF/um
+cwp2e p2e vss 24f $ 300 um at 0.08 fF/um
+cwpc pc vss 12f $ 150 um at 0.08 fF/um, to the comparator
 
 .ends pocband_clkgen

@@ -1,11 +1,11 @@
-.subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b
+.subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b wtail=81 wsink=38
 
 * tail, five instances within the 100 um bin of the kit's binned models
-xtaila tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24 $ 305 ua at tt; l = 2 keeps the ratio to the bias diode over corners
-xtailb tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
-xtailc tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
-xtaild tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
-xtaile tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=81 l=2 nf=4 ad=11.75 as=17.62 pd=82.16 ps=123.24
+xtaila tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74} $ 305 uA at tt for wtail = 81; l = 2 keeps the ratio to the bias diode over corners
+xtailb tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74}
+xtailc tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74}
+xtaild tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74}
+xtaile tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74}
 
 * input pair, 300 um a side in four instances
 xinpa fn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24 $ gm for 50 ns settling of integrator 1 at ss -40 c
@@ -20,8 +20,8 @@ xinnd fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=
 * folding sinks, all on the cmfb node
 * A part of the sinks fixed on vbn left the feedback too little range, so the output common mode
 * moved by 50 mV over corners. The whole sink now sits on cmfb and is sized for cmfb at vbn.
-xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ tail/2 + cascode current at the density of the vbn diode
-xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58} $ tail/2 + cascode current at the density of the vbn diode
+xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
 
 * cascodes and top current sources
 xncp outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short, keeps the fold pole near 600 mhz

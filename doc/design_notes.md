@@ -27,6 +27,13 @@ into a 1 pF capacitor, and the bench reads its voltage (375.87 fF).
 loop disappeared, and `.param` values cannot be read from a control block. Results are kept in a plot
 made by `setplot new`, and parameters are read through dummy sources.
 
+**Tone gain read before it settled.** The 2,100-cycle tone run read 11.572 dB from half the
+peak-to-peak of its last two periods. The envelope of a Q of 16 at 100 kHz settles with a 51 us time
+constant, so the reading was still 0.04 dB low after 262 us. The reader now takes the phasor of every
+tone period and extrapolates the geometric approach to its end value, which gave 11.615 dB within
+0.002 dB for any run length from 700 to 2,196 cycles of the same run. The tone bench now runs 904
+cycles.
+
 ## OTA and bias
 
 **Bias current falls with cold.** gm was 0.92 mS at ss_1v62_m40c with 0.56 mW an OTA at typical, because
@@ -52,6 +59,26 @@ transient with "timestep too small". Bench switches now open them at 2 ns.
 
 **False operating point in the settle bench.** vcm came out at -0.68 V with switch junctions forward
 biased, because bench drives referenced the vcm and vcmi pins. They now reference vdd/2 and vdd/4.
+
+**Widths beyond the model bins.** The tail (195 um) and the input pair (300 um a side) loaded only with
+the continuous models, because the kit's binned ngspice library has no bin above 100 um. Every wide
+device is now a row of repeated instances within 100 um (tail five of 81 um, pair four of 75 um a
+side), not `m=`, so that each instance keeps its own mismatch draw.
+
+**Output common modes high.** The output common modes sat 11, 34 and 59 mV above vcm at ss, tt and ff
+in the `ota` bench. Half of each folding sink was biased from vbn and carried 0.83 to 0.95 of the current
+that it needed, and the common-mode feedback drove only the other half, so it ran out of range. The
+whole sink now sits on the feedback node, the tail and its bias diode have the same 2 um length so that
+the tail tracks over corners, and the sink width centres the output. The error is now +4.3, -8.0 and
++9.7 mV. A cascoded vbn replica, a cascoded tail, 2 um sinks and a 1/16 replica (-130 mV) were tried
+and dropped.
+
+**Hold-phase margin unloaded.** Without the 0.5 pF next-stage load, integrator 1 held in p1 with 63.9
+degrees at ss_1v62_m40c, because its crossover in the hold phase moves up towards the folding pole.
+With the sinks on the feedback node and the estimated wire loads, the unloaded margin is 64.9 to 66.7
+degrees over the corners and the loaded one 75.6 to 76.3. Shorter cascodes moved the folding pole out
+but cost 3 to 6 dB of gain and slowed settling, so they were dropped. The 70-degree design target at
+ss is still missed (stretch rows `ota1_pm_design`, `ota2_pm_design`).
 
 ## Whole circuit
 
@@ -85,6 +112,18 @@ first jumps the wrong way by about 2.6 times the step through C1 and then settle
 constant. A wider input pair with more tail current brought it to 48.3 ns. The higher transconductance
 left integrator 2 with 60.3 degrees in its hold phase, and 0.2 pF on each lowpass output restored 69
 degrees.
+
+**Integrator 1 slow on the drawn core.** With the extracted core in place of the schematic, integrator 1
+settled in 52.6 ns at ss_1v62_m40c (settle bench) against 50 ns, where the schematic with a wiring
+allowance of 0.15 pF on each virtual ground and 0.3 pF on each output had given 47.8 ns. The
+extraction puts 476 fF of bottom-plate and wiring capacitance on each bandpass output and 138 fF on
+each virtual ground. The settling tail is one exponential of 6.1 ns, and it follows the tail current
+of OTA1: 10 % less tail current cost 3.5 ns, while a wider input pair (375 and 450 um a side, 51.8
+and 51.1 ns), 50 % more cascode current (51.8 ns) or current moved from the cascodes to the tail
+(51.9 ns, and the output common mode 13.7 mV low) did little. OTA1 now has its own tail width of
+5 x 95 um (17 % more current, 0.09 mW at typical) with its sinks at 42.5 um, and settles in 48.0 ns.
+The 10 % margin that sign-off aims at (45 ns) would need about 35 % more tail current, 0.19 mW,
+more than the power row leaves.
 
 **False operating point in the ota bench.** At ff_1v98_85c in p2 the bench found vbn at -0.56 V. The
 ideal drive that gives the cmfb node its DC went negative, turned on the off p1 switch of the cmfb
