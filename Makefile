@@ -20,10 +20,10 @@ signoff: all layout
 
 test: all unit signoff
 
-tone: all
+tone: all layout
 	signoff sim signoff/pocband.toml tone --corner tt_1v80_27c
 
-ring: all
+ring: all layout
 	signoff sim signoff/pocband.toml ring --corner tt_1v80_27c
 
 clean:

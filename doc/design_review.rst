@@ -116,6 +116,155 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
      - high
      - An auto-zeroed four-input preamplifier ahead of a two-input StrongARM latch. In p2 each gate is
        tied to the preamplifier output on its own drain side, so the coupling capacitors store the
-       preamplifier offset. This changes the plan's comparator, and the change has not had an
-       independent review yet (listed in ``signoff/pending``).
+       preamplifier offset. This changes the plan's comparator. Its independent review is the
+       second round below, and its power-down and wake-up were reviewed in the third round.
      - ``comp`` bench: ``offset_mv`` over 30 mismatch samples at the typical corner.
+
+Second round
+------------
+
+The first cut changed the plan in three places (the comparator, three common-mode references and a
+load on the lowpass outputs). A reader who had no part in the design checked it against the
+specification, the plan and the netlists, and each case was then run on the project's own benches.
+Rows 15 to 18 are its findings. Rows 19 to 23 are the other repairs made with them. Figures come from
+the runs named, on the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - OTA1's hold-phase margin rested on the 0.5 pF load outside the IP: 75.2 degrees with it and
+       63.9 degrees without it at ss_1v62_m40c.
+     - medium
+     - The ``ota`` bench runs every corner unloaded and at 0.5 pF, the largest load of the
+       datasheet, and reports the lower margin. With the sinks on the feedback node and the drawn
+       core, OTA1 holds 76.7 to 77.7 degrees unloaded and 80.3 to 80.9 degrees loaded.
+     - ``ota`` bench, rows ``ota1_pm`` and ``ota2_pm`` (lower of the phases and loads), figures
+       ``int1_pm_bare_deg`` and ``int1_pm_loaded_deg``.
+   * - 16
+     - The tail (195 um) and the input pair (300 um) exceeded the 100 um bins of the kit's default
+       ngspice library, so the OTA loaded only with the continuous models.
+     - medium
+     - Every wide device is a row of repeated instances within 100 um (tail five of 81 or 95 um,
+       pair four of 75 um a side), not ``m=``, so each keeps its own mismatch draw. Every size was
+       loaded with the binned library in a single-device deck. The README names the model set of
+       the figures (the continuous models).
+     - Single-device deck with the binned library. Sign-off runs the continuous models.
+   * - 17
+     - The comparator's preamplifier and reference drew about 63 uA while the filter ran, with the
+       whole circuit at 1.90 of 2.0 mW. The divider comments gave the wrong unit.
+     - low
+     - A pfet switch above the reference resistor and a pull-down on its gate line power both down
+       while en is low (0.38 uA against 67.6 uA at tt_1v80_27c). The comment of the 16-unit divider
+       of vcms and vcmi now gives 4.69 kOhm a unit and 24 uA at tt_1v80_27c.
+     - ``comp`` bench: ``offset_wake_mv``, the trip error at the third strobe after en rises, row
+       ``comp_offset_wake`` (30 samples at tt_1v80_27c: sigma 1.00 mV, against 1.05 mV for
+       ``offset_mv``). ``idle_ua`` and ``active_ua``.
+   * - 18
+     - The comparator was tested at a 10 mV common-mode difference while the OTA outputs sat 19 to
+       56 mV above vcm.
+     - medium
+     - The folding sinks sit wholly on the common-mode feedback node, the tail and its bias diode
+       share one length, and the sink width centres the output. The output common modes now lie
+       within -9.1 to +9.5 mV of vcm over the corners, inside the 10 mV at which the comparator is
+       tested.
+     - ``ota`` bench, rows ``ota1_cm_error`` and ``ota2_cm_error`` within +- 10 mV at every
+       corner. ``comp`` bench, rows ``comp_offset_cm_high`` and ``comp_offset_cm_low``.
+   * - 19
+     - Measured from p1b and p2b the early lead was 0.87 ns at ff_1v98_85c, under the 1 ns window,
+       and the clock bench read it from p1 and p2 only.
+     - medium
+     - The bench reads the lead from both halves of every left-plate gate. p1 and p2 run one light
+       stage behind p1b and p2b with a last stage sized to catch up, and the first stage of each
+       main path is lvt.
+     - ``clock`` bench, rows ``clock_early_lead`` (earliest half) and ``clock_early_lead_max``
+       (latest half), both 1 to 2 ns at every corner.
+   * - 20
+     - The schematic blocks had junction areas but no wire loads.
+     - medium
+     - Estimated wire capacitance, with its length and fF/um beside it, on the OTA outputs, inputs,
+       folding nodes and tail, the phase lines that leave the clock generator, the comparator
+       inputs and the bias lines. The drawn core has none, because its extraction replaces them.
+     - Every bench that includes the blocks.
+   * - 21
+     - Start-up of the self-biased block was shown only on a 1 us supply ramp of the whole circuit.
+     - medium
+     - A ``bias`` bench ramps the supply in 1 us and in 1 ms with the whole circuit as load and
+       reads the last time that the bias current lies outside 5 % of its operating point.
+     - ``bias`` bench, rows ``bias_start_fast`` and ``bias_start_slow`` at every corner.
+   * - 22
+     - ``make plots`` failed on a clean machine, because matplotlib was not installed.
+     - low
+     - matplotlib is in ``requirements.txt``, which ``.ci/run`` installs.
+     - ``.ci/run``.
+   * - 23
+     - Integrator 1 settled in 48.3 ns on the schematic, and the drawn core's wiring slowed it to
+       52.6 ns at ss_1v62_m40c.
+     - high
+     - OTA1 has its own tail width (5 x 95 um, 17 % more current, 0.09 mW at typical). Integrator 1
+       now settles in 48.0 ns and integrator 2 in 47.2 ns, 4 and 6 % inside the row, and the
+       whole circuit draws 1.96 mW. The 10 % margin aimed at would need about 0.19 mW more, which
+       the power row does not leave.
+     - ``settle`` bench, rows ``settle_int1`` and ``settle_int2``, stretch rows
+       ``settle_int1_margin`` and ``settle_int2_margin``. ``tone`` bench, row ``power``.
+
+Third round
+-----------
+
+The changes of the second round to the OTA (sinks on the feedback node, tail length, OTA1's own tail),
+the comparator (power-down) and the clock generator (both halves within the lead) were read by two
+further reviewers who had no part in them, from the specification, the plan and the netlists only,
+with ngspice runs of their own on the schematic blocks. They confirmed the comparator's wake-up (a
+correct decision on the first strobe after one full p2 at every corner), the non-overlap (2.1 to 4.9
+ns), the common-mode loop (about 96 degrees) and start-up (output common modes within 10 mV in 4.1
+to 5.1 us). Their faults follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With the comparator enabled the whole circuit draws 2.01 mW at tt_1v80_27c (operating point,
+       input at vcm). The OTA top sources carry 67 uA, not 60, since they mirror the 2 um bias
+       diode at 1 um.
+     - medium
+     - None in the circuit. The comparator runs only while calibrating (1.09 ms), and power while
+       filtering is 1.96 mW with it powered down. Top sources at 2 um, sized for 60 uA, gained 1 to
+       1.2 dB and 0.07 mW but spread the output common mode to -16.1 and +7.7 mV, so they were
+       left at 1 um and their comment corrected.
+     - ``tone`` bench, row ``power`` (comparator powered down).
+   * - 25
+     - The early lead falls to 0.92 to 0.96 ns at slow or fs transistors with res and cap low, and
+       reaches 1.89 ns at sf with res and cap high. The RC lead spreads 2:1 with the passives,
+       the whole window, so no resistor length holds both ends.
+     - low
+     - Open. A lead made from gate delays that track the transistors. The right plate still opens
+       first.
+     - ``signoff/pending`` (``clock_lead_crossing``); ``doc/crossings.md``.
+   * - 26
+     - At ff, 1.62 V, 85 C the OTA gain is 51.8 dB at rest and falls to 45.8 dB at 0.25 V a side (the
+       code-15 peak) and 41.9 dB at 0.3 V a side, because the pfet cascode leaves saturation above
+       about vbpc plus its threshold. The top sources have only 27 mV of spare drain voltage at ss,
+       1.62 V, -40 C, so vbpc cannot simply be raised.
+     - medium
+     - Open. Less cascode-branch current (both vdsat fall) with vbpc centred again at ff, 1.62 V,
+       85 C, and an ``ota`` bench case at +- 0.3 V of swing.
+     - ``signoff/pending`` (``ota_swing``).
+   * - 27
+     - The OTA gain sits below the plan's 60 dB design target: 55.1 dB at ff_1v98_85c and 51.8 to
+       52.0 dB at ff, 1.62 V, 85 C.
+     - low
+     - None. The 50 dB row holds at every corner and crossing, and f0 sits within 0.04 % of
+       100 kHz on the extracted core at tt_1v80_27c and ss_1v62_m40c.
+     - ``ota`` bench, rows ``ota1_gain`` and ``ota2_gain``; ``ring`` bench, row ``f0_centred``.

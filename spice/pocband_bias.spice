@@ -39,7 +39,7 @@ xcbpc vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * switch common-mode divider of 16 equal units, so the taps can move in steps of vdd/16
-xr1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=3.75 $ 3.75 kohm, 30 ua in the chain against the sampling charge
+xr1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=3.75 $ 4.69 kohm at tt, 24 ua in the chain against the sampling charge
 xr2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=3.75
 xr3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=3.75
 xr4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=3.75

@@ -78,12 +78,19 @@ fit.
 ## Set-up
 
 The project needs the tools of this machine: `signoff` (the sign-off command), ngspice 45 with
-d_cosim, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages
-(`requirements.txt`) and any missing system package.
+d_cosim, Icarus Verilog, Magic and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Python
+packages (`requirements.txt`) and any missing system package. `make layout` draws the core into
+`build/layout/` in about a second, and every simulation of the whole circuit or of a block with the
+core uses its extracted netlist. `make layout-plot` redraws `doc/layout_core.png` with KLayout's
+Python (`$PYTHON_EXE`).
+
+Figures come from the kit's continuous models (`libs.tech/combined/continuous`), which `signoff`
+loads. Every device is also within the width bins of the kit's default binned ngspice library, so
+the blocks load with either set.
 
 | Command | What it does |
 |---|---|
-| `make tone` | builds the calibration logic and runs the whole circuit on transistors with a 100 kHz tone at the typical corner (about 20 minutes), printing gain_db and power_mw |
+| `make tone` | builds the calibration logic and the core layout and runs the whole circuit, with the extracted core, and a 100 kHz tone at the typical corner (about 21 minutes), printing gain_db and power_mw |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -98,11 +105,11 @@ benches through ngspice's d_cosim with Icarus.
 
 | Block | Contents | Ports |
 |---|---|---|
-| pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 7.5 uA divider for the common-mode reference vcm and a 30 uA divider for the switch levels vcms and vcmi, MIM decoupling | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
-| pocband_ota | folded cascode, pfet_01v8_lvt input pair, switched-capacitor common-mode feedback against vcm | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b |
+| pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 7.5 uA divider for the common-mode reference vcm and a 24 uA divider for the switch levels vcms and vcmi, MIM decoupling | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
+| pocband_ota | folded cascode, pfet_01v8_lvt input pair, folding sinks on the switched-capacitor common-mode feedback against vcm; parameters wtail (81 um, OTA1 95 um) and wsink (38 um, OTA1 42.5 um) | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b |
 | pocband_clkgen | non-overlapping phases (p1 while clk is high), early phases, comparator strobe in the second half of p1 gated by cmp_en | vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc |
-| pocband_comp | auto-zeroed four-input preamplifier, StrongARM latch and SR latch, each input coupled through a 102 fF MIM, output low while en is low | vdd vss inp inn refp refn vcm p1 p2 pc en out |
-| pocband_core | both integrators' capacitor arrays, their switches, the input trim and 0.2 pF on each lowpass output for the hold-phase margin of OTA2 | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
+| pocband_comp | auto-zeroed four-input preamplifier, StrongARM latch and SR latch, each input coupled through a 102 fF MIM; preamplifier and reference powered down and output low while en is low | vdd vss inp inn refp refn vcm p1 p2 pc en out |
+| pocband_core | both integrators' capacitor arrays, their switches, the input trim and 0.2 pF on each lowpass output for the hold-phase margin of OTA2; drawn by `layout/pocband_core.tcl` | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
 | pocband | top level of the blocks above (the core's vcm port is on vcms) | vdd vss inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm |
 | pocband_cal | SystemVerilog successive-approximation trim search (rtl/) | clk rst_n cal_start cmp trim[3:0] cmp_en cal_done cal_low cal_high |
 
@@ -124,13 +131,15 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | Bench | What it runs | Figures |
 |---|---|---|
 | ring | whole circuit with the logic, supply ramp from 0, input step of -100 to +100 mV at 20 us, 300 cycles of ring; `tools/ring_fit.py` fits one complex pole pair to the output held late in p1 | f0_khz, q, startup_us |
-| tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 2,100 cycles; `tools/tone_read.py` reads half the peak-to-peak of the last two periods | gain_db, power_mw |
-| ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2 | int1_gain_db, int1_pm_deg, int1_cm_pm_deg and the same for int2 (margins are the lower of the two phases) |
+| tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 904 cycles; `tools/tone_read.py` takes the phasor of every tone period from the held samples and extrapolates their approach to the steady-state gain | gain_db, power_mw |
+| ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2 (margins are the lowest of the phases and loads) |
 | settle | each integrator with core, clock generator and OTAs at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
 | switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |
 | trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |
-| clock | clock generator with the core and the other gate loads | clk_nonoverlap_ns, clk_early_lead_ns, clk_phase_ns, clk_strobe_rise_ns |
-| comp | binary search of the trip point at the 400 mV threshold, and with the threshold common mode 10 mV above and below vcm | offset_mv, offset_cmhi_mv, offset_cmlo_mv |
+| clock | clock generator with the core and the other gate loads; the lead is read from both halves of every left-plate gate | clk_nonoverlap_ns, clk_early_lead_ns, clk_early_lead_max_ns, clk_phase_ns, clk_strobe_rise_ns |
+| comp | binary search of the trip point at the 400 mV threshold, with the threshold common mode 10 mV above and below vcm, and at the third strobe after en rises; supply current with en low and high | offset_mv, offset_cmhi_mv, offset_cmlo_mv, offset_wake_mv, idle_ua, active_ua |
+| bias | whole circuit as the load of the bias, clock held, supply ramped from 0 in 1 us and in 1 ms; last time that the bias current lies outside 5 % of its operating point | start_1us_us, start_1ms_us, ibias_ua |
+| ratio | extracted core alone (signoff/pocband_core.toml), charge of one transfer into each held virtual ground | cs1p_err_pct, cs1n_err_pct, cs3p_err_pct, cs3n_err_pct |
 
 The whole-circuit decks use a charge tolerance of 0.1 pC, which halves their run time and moved f0 by
 0.008 % and the ring amplitude by 0.01 % against the default in a comparison run. The logic is a
@@ -157,6 +166,7 @@ The code after reset is 2 (392 fF), the code nearest the nominal 393 fF. A searc
 | benches/ | ngspice decks, one a bench, and the d_cosim hook-up of the logic |
 | rtl/ | calibration logic |
 | tools/ | measurements that the benches' `meas` lines cannot make, and the plot generator |
+| layout/ | Magic Tcl script of the core and the script of its PNG |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | design review table, design notes, PNG plots |
 | tests/ | unit tests of the measurements, with their cases |

@@ -17,6 +17,14 @@ of p1 was inverted. One inverter was removed.
 factor of about 2.3 from ss to ff. Poly-resistor and MIM delay stages replaced them, and p1 is driven
 from p1b so that the non-overlap is timed from the last main edge.
 
+**Early lead of the pfet halves.** p1b rose about 0.2 ns before p1 fell, so the pfet half of each
+left-plate gate opened sooner than the lead read from p1 said. Read from both halves, the lead was
+0.87 ns at ff_1v98_85c, under the 1 ns window. p1 and p2 are now driven one light stage behind p1b
+and p2b through a last stage sized to catch up, and the delay resistors were lengthened to match. The
+first stage of each main path is lvt, because standard devices at ss, 1.62 V and -40 C were both
+nearly off over a third of the supply and stretched the lead on the slow RC edge. The lead is now
+1.08 to 1.73 ns over both halves and the three corners (clock bench).
+
 ## Benches
 
 **Trim capacitance read 1.4 % low.** Integrating the spiky switch current with `meas integ` over the
@@ -77,8 +85,17 @@ and dropped.
 degrees at ss_1v62_m40c, because its crossover in the hold phase moves up towards the folding pole.
 With the sinks on the feedback node and the estimated wire loads, the unloaded margin is 64.9 to 66.7
 degrees over the corners and the loaded one 75.6 to 76.3. Shorter cascodes moved the folding pole out
-but cost 3 to 6 dB of gain and slowed settling, so they were dropped. The 70-degree design target at
-ss is still missed (stretch rows `ota1_pm_design`, `ota2_pm_design`).
+but cost 3 to 6 dB of gain and slowed settling, so they were dropped. The drawn core's wiring adds
+load at the outputs, and on the extracted core the unloaded margins are 76.7 to 79.7 degrees (ota
+bench, every corner).
+
+## Comparator
+
+**Preamplifier drew current while idle.** The preamplifier and its reference drew about 63 uA while
+the filter ran, because en gated only the output. A pfet switch now opens the reference resistor and a
+pull-down holds its gate line low while en is low, so the tails follow it off. The comp bench reads
+0.38 uA idle and 67.6 uA active at tt_1v80_27c, and the trip error at the third strobe after en rises
+matches the error with en held high (30 samples at tt_1v80_27c: sigma 1.00 and 1.05 mV).
 
 ## Whole circuit
 
@@ -125,6 +142,11 @@ and 51.1 ns), 50 % more cascode current (51.8 ns) or current moved from the casc
 The 10 % margin that sign-off aims at (45 ns) would need about 35 % more tail current, 0.19 mW,
 more than the power row leaves.
 
+**Top sources at the bias diode's length.** The OTA top sources (1 um) mirror the 2 um vbp diode and
+carry 67 uA instead of 60 uA. At 2 um, sized for 60 uA, they gained 1 to 1.2 dB and 0.07 mW, but the
+output common mode spread to -16.1 and +7.7 mV at ss and ff, which no sink width centres within 10 mV.
+They were left at 1 um.
+
 **False operating point in the ota bench.** At ff_1v98_85c in p2 the bench found vbn at -0.56 V. The
 ideal drive that gives the cmfb node its DC went negative, turned on the off p1 switch of the cmfb
 sampler through its source and pulled vbn down with it. The drive is now kept at or above ground.
@@ -137,10 +159,3 @@ sampler through its source and pulled vbn down with it. The drive is now kept at
 | startup | 2, separate common-mode reference | doc/attempts/startup-2.md | 2.56 us (schematic, ring, tt_1v80_27c), met |
 | settle_int1 | 1, wider Cs1 and Cs3 switches | doc/attempts/settle_int1-1.md | 53.6 ns (schematic, settle, ss_1v62_m40c) |
 | settle_int1 | 2, wider input pair and more tail current, 0.2 pF on the lowpass outputs | doc/attempts/settle_int1-2.md | 48.3 ns (schematic, settle, ss_1v62_m40c), met |
-
-## Open observations
-
-**Early lead of the pfet halves.** p1b rises about 0.2 ns before p1 falls, so the pfet half of each
-left-plate gate opens sooner than the early-lead figure says. Measured from p1b and p2b the lead is
-0.87 ns at ff_1v98_85c and 0.93 ns there at 1.62 V, under the 1 ns window. The clock bench reads the
-lead from p1 and p2 only, and the item is listed in `signoff/pending`.
