@@ -2,9 +2,9 @@ pocband gain at 100 kHz, trim code 2
 .include $ROOT/spice/pocband.spice
 .include $ROOT/benches/pocband_cal_cosim.inc
 
-* tone from the rising clock edge of cycle 96, the start of p1, and 904 cycles to 125.01 us
+* tone from the rising clock edge of cycle 96, the start of p1, and 624 cycles to 90.01 us
 * the output is still ringing up at the end (time constant 51 us), so tone_read.py extrapolates
-* the settled phasor from the decay of the last ten tone periods
+* the settled phasor from the decay of the whole tone periods after the first
 .param ttone = {10n + 96*125n}
 
 * supply ramp from zero
@@ -43,9 +43,9 @@ xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 .options interp chgtol=1e-13
 .control
 save clk outp outn inps inns vdd vsup#branch
-tran 2.5n 125.01u
-meas tran x_supply avg i(vsup) from=112.51u to=125.01u
-meas tran x_vdd avg v(vdd) from=112.51u to=125.01u
+tran 2.5n 90.01u
+meas tran x_supply avg i(vsup) from=77.51u to=90.01u
+meas tran x_vdd avg v(vdd) from=77.51u to=90.01u
 let power_mw = -x_supply*x_vdd*1e3
 echo "power_mw = $&power_mw"
 let clk = v(clk)

@@ -249,9 +249,11 @@ to 5.1 us). Their faults follow.
        reaches 1.89 ns at sf with res and cap high. The RC lead spreads 2:1 with the passives,
        the whole window, so no resistor length holds both ends.
      - low
-     - Open. A lead made from gate delays that track the transistors. The right plate still opens
-       first.
-     - ``signoff/pending`` (``clock_lead_crossing``); ``doc/crossings.md``.
+     - The lead capacitors are nfet gates, which follow the transistors and not the cap corner.
+       The lead is 1.07 to 1.77 ns at the three sign-off corners and the four crossings. The
+       skewed corners are row 28.
+     - ``clock`` bench, rows ``clock_early_lead`` and ``clock_early_lead_max``;
+       ``doc/crossings.md``.
    * - 26
      - At ff, 1.62 V, 85 C the OTA gain is 51.8 dB at rest and falls to 45.8 dB at 0.25 V a side (the
        code-15 peak) and 41.9 dB at 0.3 V a side, because the pfet cascode leaves saturation above
@@ -268,3 +270,47 @@ to 5.1 us). Their faults follow.
      - None. The 50 dB row holds at every corner and crossing, and f0 sits within 0.04 % of
        100 kHz on the extracted core at tt_1v80_27c and ss_1v62_m40c.
      - ``ota`` bench, rows ``ota1_gain`` and ``ota2_gain``; ``ring`` bench, row ``f0_centred``.
+
+Fourth round
+------------
+
+The lead capacitors of the clock generator were changed from MIM to nfet gates (row 25). The change
+was read by a reviewer who had no part in it, from the specification, the plan and the netlist only,
+with clock bench runs at 23 corners and 10 fixed-seed mismatch samples at three of them. The phases
+never overlapped and every edge was found. Its faults follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - At fs transistors with res and cap low, 1.62 V and -40 C, p1b leads by 0.94 ns, under the
+       1 ns window (1.00 ns at 1.98 V), and at sf with res and cap high, 1.62 V and 85 C, p2 leads
+       by 1.86 ns. The resistor corner still moves the RC by about 13 %, the trip point of the
+       first lvt stage moves between about 0.64 and 0.83 V with the skew, and p1 trails p1b by 0.1
+       to 0.3 ns. With the MIM the fs case was 0.80 ns.
+     - low
+     - Open. The right plate still opens first. p1 brought level with p1b and a first stage whose
+       trip point follows the skew less would narrow the spread before the resistor is re-centred.
+     - ``signoff/pending`` (``clock_lead_skew``); ``benches/crossings.toml`` corners
+       ``fs_1v62_m40c_rclow`` and ``sf_1v62_85c_rchigh``; ``doc/crossings.md``.
+   * - 29
+     - Below about 0.4 V the nfet gate is in depletion (16 to 24 fF against about 56 fF), so the
+       rising RC edge is faster than with the MIM and the non-overlap is shorter at fast corners:
+       2.12 ns at ff, 1.98 V, -40 C with res and cap low (2.24 ns with the MIM), and 2.04 ns at the
+       least of 10 fixed-seed mismatch samples there. The window is 2 to 5 ns.
+     - low
+     - None. No overlap or miss was shown, and the corner is kept for the clock bench.
+     - ``benches/crossings.toml`` corner ``ff_1v98_m40c_rclow``; ``doc/crossings.md``.
+   * - 30
+     - clk_nonoverlap_ns is the smallest of the gaps between the halves, so the largest gap is not
+       judged. At ss_1v62_m40c the gap from p2b to p1 is 5.03 ns (5.73 ns with the MIM).
+     - low
+     - None. The time that the gaps take from settling is bounded by the shorter-phase row (57.6
+       ns at ss_1v62_m40c against at least 55 ns), and the settling rows are met with it.
+     - ``clock`` bench, row ``clock_phase``; ``settle`` bench.

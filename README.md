@@ -75,6 +75,26 @@ fit.
 
 ![Gain at 100 kHz](doc/tone_tt.png)
 
+## Core layout
+
+The core is drawn by `layout/pocband_core.tcl`, a Magic script that places the kit's device generators
+(cap_mim_m3_1 and the lvt MOS devices) at explicit positions and joins them with straight wires.
+
+![Core layout](doc/layout_core.png)
+
+C1 with Cs3, and C2 with Cs1, are each one array of 17 by 23 units of 8.725 um. The top half holds the
+P side and the bottom half the N side, and each half is the other turned by 180 degrees about the
+array centre. Per half the 127 integrating units and the 10 sampling units (one full column) share
+their x centroid exactly and lie 0.285 um apart in y, and over both halves their centroids coincide,
+so a linear gradient across the core moves neither Cs1/C2 nor Cs3/C1. A ring of dummies surrounds
+each array, each dummy shorted on the bottom-plate net of its column, with a grounded dummy row
+between the halves and a grounded met4 line between columns. Cin, its trim units and Cs2 sit in one
+row beside the arrays, and the bottom row mirrors the top one, so that Cin, Cs2 and every trim bit
+share one centroid over both halves. Cs2 is not built from the array unit and sits about 140 um from
+the centroid of C1, which is listed in `signoff/pending`. The switches sit above the capacitors they
+serve, and no top-plate track of Cs1 or Cs3 crosses a left-plate track. Every port is labelled on met3
+in the top cell.
+
 ## Set-up
 
 The project needs the tools of this machine: `signoff` (the sign-off command), ngspice 45 with
@@ -90,7 +110,7 @@ the blocks load with either set.
 
 | Command | What it does |
 |---|---|
-| `make tone` | builds the calibration logic and the core layout and runs the whole circuit, with the extracted core, and a 100 kHz tone at the typical corner (about 21 minutes), printing gain_db and power_mw |
+| `make tone` | builds the calibration logic and the core layout and runs the whole circuit, with the extracted core, and a 100 kHz tone at the typical corner (about 15 minutes), printing gain_db and power_mw |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -131,7 +151,7 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | Bench | What it runs | Figures |
 |---|---|---|
 | ring | whole circuit with the logic, supply ramp from 0, input step of -100 to +100 mV at 20 us, 300 cycles of ring; `tools/ring_fit.py` fits one complex pole pair to the output held late in p1 | f0_khz, q, startup_us |
-| tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 904 cycles; `tools/tone_read.py` takes the phasor of every tone period from the held samples and extrapolates their approach to the steady-state gain | gain_db, power_mw |
+| tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 624 cycles; `tools/tone_read.py` takes the phasor of every tone period from the held samples and extrapolates their approach to the steady-state gain | gain_db, power_mw |
 | ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2 (margins are the lowest of the phases and loads) |
 | settle | each integrator with core, clock generator and OTAs at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
 | switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |

@@ -3,72 +3,175 @@
 The limits hold at the three sign-off corners. The crossing corners below are where the ranges of the
 specification meet in other combinations: fast transistors hot at the low supply, and the passives
 against the transistors (slow transistors with res and cap low, fast with res and cap high). Slow and
-cold at 1.62 V is the ss_1v62_m40c corner of sign-off itself. The corners are defined in
-`benches/crossings.toml`, which includes `signoff/pocband.toml` and which CI does not run. Each bench
-ran once at each corner, on the extracted core with the other blocks on their schematics, with
-`signoff sim benches/crossings.toml BENCH --corner CORNER --out build/sim/x2/BENCH_CORNER`.
+cold at 1.62 V is the ss_1v62_m40c corner of sign-off itself, so it is run here too. The corners are
+defined in `benches/crossings.toml`, which includes `signoff/pocband.toml` and which CI does not run.
+Each bench ran once at each corner, without mismatch, on the extracted core with the other blocks on
+their schematics:
+
+    signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 --out build/sim/crossings/BENCH_CORNER
+
+All runs in the tables were made from one state of the sources, after the clock generator was mended
+(below).
 
 | Corner | Process | Supply | Temperature | res, cap |
 |---|---|---|---|---|
+| ss_1v62_m40c | ss | 1.62 V | -40 C | high |
+| ff_1v62_85c | ff | 1.62 V | 85 C | low |
 | ss_1v62_m40c_rclow | ss | 1.62 V | -40 C | low |
 | ff_1v98_85c_rchigh | ff | 1.98 V | 85 C | high |
-| ff_1v62_85c | ff | 1.62 V | 85 C | low |
+| fs_1v62_m40c_rclow | fs | 1.62 V | -40 C | low (clock only) |
+| sf_1v62_85c_rchigh | sf | 1.62 V | 85 C | high (clock only) |
+| ff_1v98_m40c_rclow | ff | 1.98 V | -40 C | low (clock only) |
 
 ## Results
 
-| Bench | Figure | Limit | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | ff_1v62_85c |
-|---|---|---|---|---|---|
-| ota | int1_gain_db, int2_gain_db | at least 50 | 56.6, 56.0 | 56.4, 56.2 | 52.0, 51.8 |
-| ota | int1_pm_deg, int2_pm_deg | at least 60 | 76.0, 79.0 | 78.1, 80.5 | 78.4, 80.4 |
-| ota | int1_cm_pm_deg, int2_cm_pm_deg | at least 60 | 96.9, 91.6 | 94.8, 92.9 | 96.2, 93.8 |
-| ota | int1_cm_err_mv, int2_cm_err_mv | +- 10 | **-13.8, -13.0** | **10.2, 10.4** | 3.6, 3.8 |
-| settle | int1_ns, int2_ns | at most 50 | 31.9, 31.1 | 36.4, 34.5 | 29.9, 28.0 |
-| switch | switch_ron_cs, cin, cs2 (kOhm), at 1.62 V | 2, 5, 5 | 0.70, 3.47, 1.88 | 0.32, 1.08, 0.48 | 0.30, 1.01, 0.40 |
-| clock | clk_nonoverlap_ns | 2 to 5 | 3.63 | 3.58 | 2.82 |
-| clock | clk_early_lead_ns, clk_early_lead_max_ns | 1 to 2 | **0.92**, 1.11 | 1.77, 1.92 | 1.05, 1.23 |
-| clock | clk_phase_ns | at least 55 | 58.2 | 58.6 | 59.3 |
-| trim | trim_step_min_ff, trim_step_max_ff | 6 to 10 (stretch) | 7.44, 8.03 | 9.89, **11.36** | 7.42, 8.06 |
-| trim | cin_code0_ff, cin_code15_ff | | 348.3, 461.7 | 443.5, 599.7 | 348.5, 461.8 |
-| comp | offset_cmhi_mv, offset_cmlo_mv | +- 9 | 0.66, -0.72 | -0.88, 0.78 | -0.13, 0.03 |
-| comp | offset_wake_mv | +- 9 | 0.00 | 0.00 | 0.00 |
-| comp | idle_ua, active_ua | | 0.27, 65.9 | 0.86, 68.1 | 0.53, 63.8 |
-| bias | start_1us_us, start_1ms_us | at most 10, 1010 | 0.96, 954.5 | 0.92, 920.6 | 0.93, 936.9 |
-| bias | ibias_ua | | 12.9 | 18.6 | 21.9 |
+Each value comes from `build/sim/crossings/BENCH_CORNER`. Misses are in bold. The switch bench runs at
+1.62 V at every corner, as its rows ask.
 
-Without mismatch the comparator's trip point is zero within the 31 uV step of its search.
+### ota
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| int1_gain_db | at least 50 dB | 57.5 | 52.0 | 56.6 | 56.4 |
+| int2_gain_db | at least 50 dB | 56.9 | 51.8 | 56.0 | 56.2 |
+| int1_pm_deg | at least 60 deg | 76.7 | 78.4 | 76.0 | 78.1 |
+| int2_pm_deg | at least 60 deg | 80.1 | 80.4 | 79.0 | 80.5 |
+| int1_cm_pm_deg | at least 60 deg | 96.3 | 96.2 | 96.9 | 94.8 |
+| int2_cm_pm_deg | at least 60 deg | 91.1 | 93.8 | 91.6 | 92.9 |
+| int1_cm_err_mv | within +- 10 mV | -9.06 | 3.56 | **-13.82** | **10.16** |
+| int2_cm_err_mv | within +- 10 mV | -7.92 | 3.78 | **-12.98** | **10.42** |
+
+### settle
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| int1_ns | at most 50 ns | 47.2 | 29.8 | 31.7 | 35.9 |
+| int2_ns | at most 50 ns | 46.5 | 27.9 | 30.9 | 34.0 |
+
+The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. The
+project's 45 ns margin rows (stretch) miss at ss_1v62_m40c.
+
+### switch
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| cs_ron_kohm | at most 2 kOhm | 0.71 | 0.30 | 0.70 | 0.32 |
+| cin_ron_kohm | at most 5 kOhm | 3.52 | 1.01 | 3.47 | 1.08 |
+| cs2_ron_kohm | at most 5 kOhm | 2.13 | 0.40 | 1.88 | 0.48 |
+| vg_ron_kohm | | 0.18 | 0.21 | 0.18 | 0.21 |
+
+### trim
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| cin_code0_ff | | 443.4 | 348.5 | 348.3 | 443.5 |
+| cin_code15_ff | | 599.6 | 461.8 | 461.7 | 599.7 |
+| trim_step_min_ff | at least 6 fF (stretch) | 9.95 | 7.42 | 7.44 | 9.89 |
+| trim_step_max_ff | at most 10 fF (stretch) | **11.29** | 8.06 | 8.03 | **11.36** |
+
+### clock
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| clk_nonoverlap_ns | 2 to 5 ns | 4.26 | 2.70 | 3.40 | 3.10 |
+| clk_early_lead_ns | 1 to 2 ns | 1.39 | 1.21 | 1.07 | 1.62 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.58 | 1.39 | 1.26 | 1.77 |
+| clk_phase_ns | at least 55 ns | 57.6 | 59.4 | 58.4 | 59.1 |
+| clk_strobe_rise_ns | | 29.7 | 19.0 | 22.2 | 26.0 |
+
+At the other sign-off corners the same clock generator gives a non-overlap of 2.94 and 2.33 ns, a
+lead of 1.29 to 1.48 and 1.26 to 1.41 ns and a shorter phase of 59.2 and 59.9 ns (tt_1v80_27c and
+ff_1v98_85c, `build/sim/comp/clock_tt_1v80_27c` and `build/sim/comp/clock_ff_1v98_85c`).
+
+### clock at skewed corners
+
+Three further corners in `benches/crossings.toml` run the clock bench alone: fs and sf transistors
+against the passives, and fast transistors cold at 1.98 V, where the non-overlap is least.
+
+| Figure | Limit | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | ff_1v98_m40c_rclow |
+|---|---|---|---|---|
+| clk_nonoverlap_ns | 2 to 5 ns | 3.14 | 3.46 | 2.12 |
+| clk_early_lead_ns | 1 to 2 ns | **0.94** | 1.62 | 1.15 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.13 | 1.86 | 1.27 |
+| clk_phase_ns | at least 55 ns | 58.9 | 58.5 | 60.0 |
+| clk_strobe_rise_ns | | 17.1 | 31.2 | 20.9 |
+
+### comp
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| offset_mv | | 0.016 | 0.016 | 0.016 | 0.016 |
+| offset_cmhi_mv | within +- 9 mV | 0.69 | -0.13 | 0.66 | -0.88 |
+| offset_cmlo_mv | within +- 9 mV | -0.72 | 0.03 | -0.72 | 0.78 |
+| offset_wake_mv | within +- 9 mV | 0.00 | 0.00 | 0.00 | 0.00 |
+| idle_ua | | 0.27 | 0.53 | 0.27 | 0.86 |
+| active_ua | | 51.3 | 63.8 | 65.9 | 68.1 |
+| decision_ns | | 1.73 | 1.22 | 1.58 | 0.95 |
+| input_load_ff | | 9.0 | 14.2 | 8.9 | 15.2 |
+
+Without mismatch the trip point is zero within the 31 uV step of the search.
+
+### bias
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
+|---|---|---|---|---|---|
+| start_1us_us | at most 10 us | 0.95 | 0.94 | 0.95 | 0.92 |
+| start_1ms_us | at most 1010 us | 953.5 | 935.0 | 954.5 | 920.6 |
+| ibias_ua | | 9.59 | 21.93 | 12.87 | 18.59 |
+
+The start times are measured from the start of the supply ramp, so the bias follows the supply and
+settles before the ramp ends. With the start-up device removed (a temporary copy, not the product)
+the bias stays dead at ss_1v62_m40c and the bench reports 30 us, 1200 us (the ends of its runs) and
+about 1 pA.
 
 ## Comparator trip error over mismatch
 
-30 fixed-seed samples a corner, trip error at the 400 mV threshold (`comp` bench, `--samples 30`). The
-model of the calibration takes the spread at each corner from this table.
+The trip error at the 400 mV threshold was run with 30 fixed-seed samples at each sign-off corner
+(`comp` bench, `--samples 30`, schematic). The model of the calibration takes its spread from the
+sigma column.
 
-| Corner | Run | Mean | Sigma | Least | Greatest |
-|---|---|---|---|---|---|
-| tt_1v80_27c | build/sim/comp/comp_tt_1v80_27c_samples30 | -0.08 mV | 1.05 mV | -2.52 mV | 1.98 mV |
-| ss_1v62_m40c | build/sim/crossings/comp_ss_1v62_m40c_samples30 | -0.14 mV | 0.96 mV | -2.33 mV | 1.83 mV |
-| ff_1v98_85c | build/sim/crossings/comp_ff_1v98_85c_samples30 | -0.14 mV | 1.44 mV | -3.64 mV | 3.11 mV |
-| ss_1v62_m40c_rclow | build/sim/x2/comp_ss_1v62_m40c_rclow | | | -3.46 mV (mean - 3 sigma) | 3.10 mV (mean + 3 sigma) |
+| Corner | Figure | Mean | Sigma | Least | Greatest | Run |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | offset_mv | -0.08 mV | 1.05 mV | -2.52 mV | 1.98 mV | build/sim/comp/comp_tt_1v80_27c_samples30 |
+| tt_1v80_27c | offset_wake_mv | -0.08 mV | 1.00 mV | -2.44 mV | 2.00 mV | |
+| tt_1v80_27c | offset_cmhi_mv, offset_cmlo_mv | 0.10, -0.30 mV | 1.08, 1.05 mV | -2.47, -2.59 mV | 2.13, 1.84 mV | |
+| ss_1v62_m40c | offset_mv | -0.14 mV | 0.96 mV | -2.33 mV | 1.83 mV | build/sim/crossings/comp_ss_1v62_m40c_samples30 |
+| ss_1v62_m40c | offset_wake_mv | -0.14 mV | 0.93 mV | -2.28 mV | 1.81 mV | |
+| ss_1v62_m40c | offset_cmhi_mv, offset_cmlo_mv | 0.61, -0.93 mV | 1.01, 0.97 mV | -1.78, -2.94 mV | 2.50, 1.16 mV | |
+| ff_1v98_85c | offset_mv | -0.14 mV | 1.44 mV | -3.64 mV | 3.11 mV | build/sim/crossings/comp_ff_1v98_85c_samples30 |
+| ff_1v98_85c | offset_wake_mv | -0.14 mV | 1.34 mV | -3.50 mV | 2.59 mV | |
+| ff_1v98_85c | offset_cmhi_mv, offset_cmlo_mv | -1.02, 0.63 mV | 1.48, 1.42 mV | -4.69, -2.72 mV | 2.38, 3.75 mV | |
 
-The trip error at the third strobe after en rises follows the same spread (sigma 1.00, 0.93 and 1.34
-mV at tt, ss and ff).
+Mean plus and minus three sigma of offset_mv is -3.23 to 3.07 mV at tt_1v80_27c, -3.01 to 2.73 mV at
+ss_1v62_m40c and -4.46 to 4.18 mV at ff_1v98_85c, against the +- 9 mV of the offset row. In every
+sample the error after wake-up lies within 0.27, 0.17 and 0.52 mV of the error with en held high, so
+the two strobes that the logic skips are enough for the preamplifier to restart. A 10 mV common-mode
+difference moves the trip point by 0.18 to 0.23 mV at tt, 0.75 to 0.79 mV at ss and 0.77 to 0.88 mV
+at ff (mean over the samples), so the model can treat it as about 0.09 mV per mV at the extreme
+corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and within it elsewhere.
 
 ## Misses
 
-Three rows miss at the crossings and stand in `signoff/pending`:
-
-- Output common mode. The error spreads by about 24 mV between slow transistors with low passives
-  and fast transistors with high passives, more than the 20 mV of the window. It follows the ratio
-  of the folding sinks (nfet, l = 1 um, on the feedback node) to the tail and top sources (pfet),
-  which is set through the vbn diode and the vbp mirror and moves with the transistor corner and the
-  bias resistor together. Putting the top sources at the 2 um length of the bias diode raised the
-  gain by 1 to 1.2 dB but spread the error further (-16.1 to +7.7 mV at the sign-off corners), so
-  it was undone. The comparator is tested at 10 mV of common-mode difference, and the 13.8 mV
-  here is not covered by that test.
-- Early lead. At slow transistors with low passives the earlier half leads by 0.92 ns. The lead is
-  mostly the RC of the delay resistor and its MIM, so it follows the passive corner, and over the
-  crossings it spreads from 0.92 to 1.92 ns, the whole 2:1 window. A longer resistor moves the fast
-  end past 2 ns. A lead made from gate delays that track the transistors is the fix. The right
-  plate still opens first (the order of the phases holds).
-- Largest trim step. It is 11.4 fF at ff_1v98_85c_rchigh and 11.3 fF at ss_1v62_m40c (cap high),
-  over the project's 10 fF stretch target. It gates nothing, and the search only needs the steps
-  to be positive (row `trim_step_positive`).
+- Early lead (mended). Before the mend the lead capacitors were MIM, and the lead was mostly the RC of
+  the delay resistor and that MIM. Both move together with the passive corner, so the RC changed by
+  1.32 and 0.73 times from typical, and the lead spread from 0.92 ns (ss_1v62_m40c_rclow, p1b) to
+  1.92 ns (ff_1v98_85c_rchigh, p2), the whole 2:1 window. The capacitors are now nfet gates
+  (3.5 by 2 um), which follow the transistors and not the cap corner, and the lead spans 1.07 to
+  1.77 ns over the three sign-off corners and the four crossings with a non-overlap of 2.33 to
+  4.26 ns.
+- Early lead at skewed corners. At fs transistors with res and cap low the earlier half still leads
+  by only 0.94 ns, and at sf with res and cap high the later half leads by 1.86 ns, so the spread is
+  close to the whole window. The resistor corner, the skew of the first stage's trip point and the
+  lag of p1 behind p1b each add to it. It stands in `signoff/pending` (`clock_lead_skew`).
+- Output common mode. The error reaches -13.8 mV at ss_1v62_m40c_rclow and +10.4 mV at
+  ff_1v98_85c_rchigh, outside the +- 10 mV rows. It follows the ratio of the folding sinks to the
+  tail and top sources, which moves with the transistor corner and the bias resistor together. It is
+  left open in `signoff/pending`. The comparator rows test 10 mV of common-mode difference. At
+  15 mV the same bench gives a trip error within 1.3 mV at both of these corners (a temporary copy of
+  the bench, not part of the project), so the larger difference costs little trip error but is not
+  covered by a row.
+- Largest trim step. It is 11.3 fF at ss_1v62_m40c and 11.4 fF at ff_1v98_85c_rchigh (cap high),
+  over the project's 10 fF stretch target. It gates nothing, and the search needs only positive
+  steps (row `trim_step_positive`).
+- Settling margin. Integrator 1 settles in 47.2 ns and integrator 2 in 46.5 ns at ss_1v62_m40c. Both
+  meet the 50 ns row and miss the 45 ns margin rows, which are stretch rows.

@@ -25,6 +25,13 @@ first stage of each main path is lvt, because standard devices at ss, 1.62 V and
 nearly off over a third of the supply and stretched the lead on the slow RC edge. The lead is now
 1.08 to 1.73 ns over both halves and the three corners (clock bench).
 
+**Early lead over the passive corners.** At ss transistors with res and cap low the earlier half led by
+0.92 ns, and at ff 1.98 V 85 C with res and cap high the lead reached 1.92 ns. The lead capacitors
+were MIM, so the resistor and the capacitor of each delay moved together with the passive corner and
+the RC spread 2:1, the whole window. They are now nfet gates of 3.5 by 2 um, which follow the
+transistors that the lead races. The lead spans 1.07 to 1.77 ns and the non-overlap 2.33 to 4.26 ns
+over the three sign-off corners and the four crossings (clock bench, `doc/crossings.md`).
+
 ## Benches
 
 **Trim capacitance read 1.4 % low.** Integrating the spiky switch current with `meas integ` over the
@@ -41,6 +48,12 @@ constant, so the reading was still 0.04 dB low after 262 us. The reader now take
 tone period and extrapolates the geometric approach to its end value, which gave 11.615 dB within
 0.002 dB for any run length from 700 to 2,196 cycles of the same run. The tone bench now runs 904
 cycles.
+
+**Tone run doubled with the extracted core.** With one device a unit in the arrays the 904-cycle tone
+run took 21.5 minutes at tt_1v80_27c (`build/sim/tone_base`) and held CI near 40 minutes. Cut from
+the same waveform, the reading is 11.5691 dB at 904 cycles after the tone starts, 11.5707 dB at 624
+and 11.5714 dB at 544, and a maximum step of 5 ns instead of 2.5 ns saved only 10 % of the time. The
+bench now ends at 90.01 us, 624 cycles after the tone starts, with six whole tone periods in the fit.
 
 ## OTA and bias
 
