@@ -25,48 +25,74 @@ Q, and Cin sets the peak gain at Cin/Cs2.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pocband.toml` (the `make test` of CI on a clean
-clone), on the schematic with estimated junction areas: no block is drawn yet, so no figure comes
-from an extracted layout. The verdict of that run is SIGNOFF OPEN, with the open items of
-`signoff/pending`.
+Every figure below comes from one `make test` on a clean clone (`signoff run signoff/pocband.toml`
+and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout, with
+capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
+junction areas and estimated wire loads. The Source column says which. The verdict of the main run
+is SIGNOFF OPEN, with the open items of `signoff/pending`, and the core alone gives SIGNOFF PASS.
 
-| Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Status |
+| Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
-| f0, from the ring | 98.0 to 102.0 kHz | 100.03 | 100.05 | 99.97 | met (schematic) |
-| Q, from the ring | | 15.33 | 15.35 | 15.09 | information |
-| Start-up | at most 10 us | 2.31 | 5.81 | 3.06 | met |
-| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 48.3 | | met |
-| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.2 | | met |
-| OTA DC gain, both | at least 50 dB | 58.3 | 58.7 | 55.2 | met |
-| OTA1 phase margin, lower of p1 and p2 | at least 60 deg | 75.9 | 75.2 | 76.6 | met |
-| OTA2 phase margin, lower of p1 and p2 | at least 60 deg | 69.7 | 69.0 | 70.0 | met |
-| OTA1 common-mode phase margin | at least 60 deg | 92.4 | 91.9 | 93.1 | met |
-| OTA2 common-mode phase margin | at least 60 deg | 87.6 | 85.6 | 89.1 | met |
-| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -2.74 to 2.93 | | | met |
-| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.57 | | | met |
-| Power while filtering | at most 2.0 mW | 1.90 | | | met |
+| f0, from the ring | 98.0 to 102.0 kHz | 100.01 | 99.97 | 99.96 | extracted core |
+| Q, from the ring | | 15.27 | 15.12 | 15.02 | extracted core |
+| Start-up | at most 10 us | 4.44 | 4.69 | 4.19 | extracted core |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 47.2 | | extracted core |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 46.5 | | extracted core |
+| OTA1 DC gain | at least 50 dB | 58.4 | 57.5 | 55.1 | extracted core |
+| OTA2 DC gain | at least 50 dB | 58.2 | 56.9 | 54.9 | extracted core |
+| OTA1 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 77.1 | 76.7 | 77.7 | extracted core |
+| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 79.7 | 80.1 | 79.7 | extracted core |
+| OTA1 common-mode phase margin | at least 60 deg | 95.2 | 96.3 | 94.9 | extracted core |
+| OTA2 common-mode phase margin | at least 60 deg | 92.9 | 91.1 | 93.0 | extracted core |
+| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -3.23 to 3.07 | | | schematic |
+| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.57 | | | extracted core |
+| Power while filtering | at most 2.0 mW | 1.96 | | | extracted core |
 | Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws (model) | at least 99 % | | | | open: model not built |
 | Model against transistors at cycle 300 | at most 0.3 dB | | | | open: agree bench not built |
 | Logic bench failures, reset unknowns, flow slack and violations | 0, 0, >= 0 ns, 0 | | | | open: not built |
 | Output noise, 10 kHz to 1 MHz (stretch) | at most 200 uVrms | | | | open: model not built |
 
-Design checks of the project (stretch rows, printed, gating nothing):
+Rows of the project, which gate CI like the rows above:
+
+| Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
+|---|---|---|---|---|---|
+| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.01 | 99.97 | 99.96 | extracted core |
+| OTA1, OTA2 output common mode against vcm | within +- 10 mV | 4.0, 4.3 | -9.1, -7.9 | 9.3, 9.5 | extracted core |
+| Clock non-overlap | 2 to 5 ns | 2.94 | 4.26 | 2.33 | extracted core |
+| Early-phase lead, earlier and later half | 1 to 2 ns | 1.29, 1.48 | 1.39, 1.58 | 1.26, 1.41 | extracted core |
+| Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.13 / -0.19 | 0.69 / -0.72 | -0.91 / 0.81 | schematic |
+| Comparator trip error at the third strobe after en rises | within +- 9 mV | 0.00 | 0.00 | 0.00 | schematic |
+| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 938.1 | 0.95, 953.5 | 0.93, 926.1 | extracted core |
+| Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.49 to 8.64 | | | extracted core |
+
+Design targets (stretch rows, printed, gating nothing), all with the extracted core:
 
 | Check | Target | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.03 | 100.05 | 99.97 |
-| OTA phase margin at ss, OTA1 and OTA2 | at least 70 deg | | 75.2 and 69.0 (OTA2 missed) | |
-| Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.13, 2.14 | 0.31, 0.82, 0.41 |
-| Trim step, smallest and largest | 6 to 10 fF | 8.00, 8.02 | 9.32, 9.77 | 6.50, 6.81 |
-| Input capacitor at code 0 and 15 | | 375.9, 496.0 fF | 424.9, 567.8 fF | 329.9, 429.9 fF |
-| Clock non-overlap | 2 to 5 ns | 2.97 | 4.79 | 2.22 |
-| Early-phase lead | 1 to 2 ns | 1.38 | 1.96 | 1.17 |
-| Shorter phase | at least 55 ns | 59.5 | 57.6 | 60.3 |
-| Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.19 / -0.22 | 0.75 / -0.81 | -0.84 / 0.72 |
+| OTA1, OTA2 phase margin at ss | at least 70 deg | | 76.7, 80.1 | |
+| Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.52, 2.13 | 0.30, 1.01, 0.40 |
+| Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.60 | 9.95, 11.29 (missed) | 7.40, 8.05 |
+| Shorter phase | at least 55 ns | 59.2 | 57.6 | 59.9 |
+| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 47.2, 46.5 (both missed) | |
 
-The ff column of the switch row is at 1.62 V. The OTA gain misses its 60 dB design target (55.2 dB at
-ff), and OTA1 and OTA2 draw 0.74 mW each at typical, above the plan's 0.65 and 0.55 mW, to meet the
-settling row at ss. The run takes about 23 minutes on 8 cores, most of it the 2,100-cycle tone run.
+The ff column of the switch row is at 1.62 V. The settling rows hold with 5.6 % and 7.0 % margin
+but miss the 10 % that was aimed at, because the power row leaves 0.04 mW for more OTA current. The
+largest trim step misses its target at the high cap corner, and the search needs only positive steps.
+The OTA gain misses the plan's 60 dB design target (54.9 dB at ff).
+
+The core's own sign-off (`signoff/pocband_core.toml`) passes DRC with KLayout's deck and Magic's
+full rules, LVS and extraction, and its charge-transfer bench holds the array ratios close to
+10/127:
+
+| Core figure | Value |
+|---|---|
+| Area | 178,653 um2 |
+| Extracted wiring capacitance | 10,465 fF |
+| Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
+| Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
+
+CI takes 24 minutes on 8 cores. The three ring runs take 9.5 minutes and the tone run 13 minutes
+after them, so the tone run sets the time.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 
