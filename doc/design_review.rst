@@ -295,10 +295,10 @@ never overlapped and every edge was found. Its faults follow.
        first lvt stage moves between about 0.64 and 0.83 V with the skew, and p1 trails p1b by 0.1
        to 0.3 ns. With the MIM the fs case was 0.80 ns.
      - low
-     - The stages that drive p1 and p2 were widened, so both halves turn off together, and the
-       lead resistors lengthened from 24 to 27 um. The lead is 1.058 ns at fs_1v62_m40c_rclow and
-       at most 1.908 ns at sf_1v62_85c_rchigh (1.049 and 1.943 ns over 10 mismatch samples).
-     - ``doc/attempts/clock_lead_skew-1.md``; ``benches/crossings.toml`` corners
+     - Open. The right plate still opens first. Wider stages before p1 and p2 with 27 um lead
+       resistors gave 1.058 to 1.908 ns but raised the power to 2.015 mW, so they were undone.
+     - ``signoff/pending`` (``clock_lead_skew``); ``doc/attempts/clock_lead_skew-1.md``;
+       ``benches/crossings.toml`` corners
        ``fs_1v62_m40c_rclow`` and ``sf_1v62_85c_rchigh``; ``doc/crossings.md``.
    * - 29
      - Below about 0.4 V the nfet gate is in depletion (16 to 24 fF against about 56 fF), so the
@@ -306,8 +306,7 @@ never overlapped and every edge was found. Its faults follow.
        2.12 ns at ff, 1.98 V, -40 C with res and cap low (2.24 ns with the MIM), and 2.04 ns at the
        least of 10 fixed-seed mismatch samples there. The window is 2 to 5 ns.
      - low
-     - None. No overlap or miss was shown, and the corner is kept for the clock bench. With the
-       fix of row 28 the non-overlap there is 2.20 ns.
+     - None. No overlap or miss was shown, and the corner is kept for the clock bench.
      - ``benches/crossings.toml`` corner ``ff_1v98_m40c_rclow``; ``doc/crossings.md``.
    * - 30
      - clk_nonoverlap_ns is the smallest of the gaps between the halves, so the largest gap is not

@@ -11,8 +11,7 @@ their schematics:
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 --out build/sim/crossings/BENCH_CORNER
 
 All runs in the tables were made from one state of the sources, after the clock generator was mended
-(below). The ota, switch, trim and comp benches do not contain the clock generator, so only the
-settle, clock and bias runs were made again after its second mend.
+(below).
 
 | Corner | Process | Supply | Temperature | res, cap |
 |---|---|---|---|---|
@@ -46,8 +45,8 @@ Each value comes from `build/sim/crossings/BENCH_CORNER`. Misses are in bold. Th
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| int1_ns | at most 50 ns | 47.3 | 29.9 | 31.7 | 36.0 |
-| int2_ns | at most 50 ns | 46.5 | 28.0 | 30.9 | 34.1 |
+| int1_ns | at most 50 ns | 47.2 | 29.8 | 31.7 | 35.9 |
+| int2_ns | at most 50 ns | 46.5 | 27.9 | 30.9 | 34.0 |
 
 The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. The
 project's 45 ns margin rows (stretch) miss at ss_1v62_m40c.
@@ -74,15 +73,15 @@ project's 45 ns margin rows (stretch) miss at ss_1v62_m40c.
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| clk_nonoverlap_ns | 2 to 5 ns | 4.34 | 2.78 | 3.44 | 3.22 |
-| clk_early_lead_ns | 1 to 2 ns | 1.56 | 1.34 | 1.22 | 1.79 |
-| clk_early_lead_max_ns | 1 to 2 ns | 1.61 | 1.38 | 1.27 | 1.83 |
-| clk_phase_ns | at least 55 ns | 57.7 | 59.4 | 58.5 | 59.1 |
-| clk_strobe_rise_ns | | 29.7 | 19.0 | 22.1 | 26.0 |
+| clk_nonoverlap_ns | 2 to 5 ns | 4.26 | 2.70 | 3.40 | 3.10 |
+| clk_early_lead_ns | 1 to 2 ns | 1.39 | 1.21 | 1.07 | 1.62 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.58 | 1.39 | 1.26 | 1.77 |
+| clk_phase_ns | at least 55 ns | 57.6 | 59.4 | 58.4 | 59.1 |
+| clk_strobe_rise_ns | | 29.7 | 19.0 | 22.2 | 26.0 |
 
-At the other sign-off corners the same clock generator gives a non-overlap of 3.03 and 2.41 ns, a
-lead of 1.44 to 1.51 and 1.38 to 1.43 ns and a shorter phase of 59.2 and 59.9 ns (tt_1v80_27c and
-ff_1v98_85c, clock bench of the clean-clone `make test`).
+At the other sign-off corners the same clock generator gives a non-overlap of 2.94 and 2.33 ns, a
+lead of 1.29 to 1.48 and 1.26 to 1.41 ns and a shorter phase of 59.2 and 59.9 ns (tt_1v80_27c and
+ff_1v98_85c, `build/sim/clock_tt_1v80_27c` and `build/sim/clock_ff_1v98_85c`).
 
 ### clock at skewed corners
 
@@ -91,14 +90,11 @@ against the passives, and fast transistors cold at 1.98 V, where the non-overlap
 
 | Figure | Limit | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | ff_1v98_m40c_rclow |
 |---|---|---|---|---|
-| clk_nonoverlap_ns | 2 to 5 ns | 3.23 | 3.55 | 2.20 |
-| clk_early_lead_ns | 1 to 2 ns | 1.06 | 1.82 | 1.29 |
-| clk_early_lead_max_ns | 1 to 2 ns | 1.11 | 1.91 | 1.30 |
-| clk_phase_ns | at least 55 ns | 59.0 | 58.6 | 60.0 |
-| clk_strobe_rise_ns | | 17.1 | 31.2 | 20.8 |
-
-Ten fixed-seed mismatch samples (`--samples 10`, in a copy of the project) give a lead of 1.049 to
-1.104 ns at fs_1v62_m40c_rclow and a later half of at most 1.943 ns at sf_1v62_85c_rchigh.
+| clk_nonoverlap_ns | 2 to 5 ns | 3.14 | 3.46 | 2.12 |
+| clk_early_lead_ns | 1 to 2 ns | **0.94** | 1.62 | 1.15 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.13 | 1.86 | 1.27 |
+| clk_phase_ns | at least 55 ns | 58.9 | 58.5 | 60.0 |
+| clk_strobe_rise_ns | | 17.1 | 31.2 | 20.9 |
 
 ### comp
 
@@ -119,8 +115,8 @@ Without mismatch the trip point is zero within the 31 uV step of the search.
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| start_1us_us | at most 10 us | 0.95 | 0.94 | 0.96 | 0.92 |
-| start_1ms_us | at most 1010 us | 952.6 | 935.1 | 954.7 | 920.6 |
+| start_1us_us | at most 10 us | 0.95 | 0.94 | 0.95 | 0.92 |
+| start_1ms_us | at most 1010 us | 953.5 | 935.0 | 954.5 | 920.6 |
 | ibias_ua | | 9.59 | 21.93 | 12.87 | 18.59 |
 
 The start times are measured from the start of the supply ramp, so the bias follows the supply and
@@ -156,15 +152,20 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
 
 ## Misses
 
-- Early lead (mended twice). The lead capacitors were MIM, and the lead was mostly the RC of the delay
-  resistor and that MIM. Both move together with the passive corner, so the RC changed by 1.32 and
-  0.73 times from typical, and the lead spread from 0.92 ns (ss_1v62_m40c_rclow, p1b) to 1.92 ns
-  (ff_1v98_85c_rchigh, p2), the whole 2:1 window. The capacitors are now nfet gates (3.5 by 2 um),
-  which follow the transistors and not the cap corner. That left 0.94 ns at fs transistors with res
-  and cap low, where the resistor corner, the skew of the first stage's trip point and the lag of p1
-  behind p1b added up. The stages that drive p1 and p2 are now wider, so both halves turn off
-  together, and the lead resistors are 27 um. The lead spans 1.06 to 1.91 ns and the non-overlap
-  2.20 to 4.34 ns over every corner of this page.
+- Early lead (mended). Before the mend the lead capacitors were MIM, and the lead was mostly the RC of
+  the delay resistor and that MIM. Both move together with the passive corner, so the RC changed by
+  1.32 and 0.73 times from typical, and the lead spread from 0.92 ns (ss_1v62_m40c_rclow, p1b) to
+  1.92 ns (ff_1v98_85c_rchigh, p2), the whole 2:1 window. The capacitors are now nfet gates
+  (3.5 by 2 um), which follow the transistors and not the cap corner, and the lead spans 1.07 to
+  1.77 ns over the three sign-off corners and the four crossings with a non-overlap of 2.33 to
+  4.26 ns.
+- Early lead at skewed corners. At fs transistors with res and cap low the earlier half still leads
+  by only 0.94 ns, and at sf with res and cap high the later half leads by 1.86 ns, so the spread is
+  close to the whole window. The resistor corner, the skew of the first stage's trip point and the
+  lag of p1 behind p1b each add to it. It stands in `signoff/pending` (`clock_lead_skew`). Wider
+  stages before p1 and p2 with longer lead resistors held the lead within 1.06 to 1.91 ns, but the
+  whole circuit then drew 2.015 mW, over the power row, so they were undone
+  (`doc/attempts/clock_lead_skew-1.md`).
 - Output common mode. The error reaches -13.8 mV at ss_1v62_m40c_rclow and +10.4 mV at
   ff_1v98_85c_rchigh, outside the +- 10 mV rows. It follows the ratio of the folding sinks to the
   tail and top sources, which moves with the transistor corner and the bias resistor together. It is
@@ -175,5 +176,5 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
 - Largest trim step. It is 11.3 fF at ss_1v62_m40c and 11.4 fF at ff_1v98_85c_rchigh (cap high),
   over the project's 10 fF stretch target. It gates nothing, and the search needs only positive
   steps (row `trim_step_positive`).
-- Settling margin. Integrator 1 settles in 47.3 ns and integrator 2 in 46.5 ns at ss_1v62_m40c. Both
+- Settling margin. Integrator 1 settles in 47.2 ns and integrator 2 in 46.5 ns at ss_1v62_m40c. Both
   meet the 50 ns row and miss the 45 ns margin rows, which are stretch rows.

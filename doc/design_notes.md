@@ -32,11 +32,13 @@ the RC spread 2:1, the whole window. They are now nfet gates of 3.5 by 2 um, whi
 transistors that the lead races. The lead spans 1.07 to 1.77 ns and the non-overlap 2.33 to 4.26 ns
 over the three sign-off corners and the four crossings (clock bench, `doc/crossings.md`).
 
-**Early lead at skewed corners.** With the nfet lead capacitors p1b still led by only 0.94 ns at fs
+**Early lead at skewed corners.** With the nfet lead capacitors p1b still leads by only 0.94 ns at fs
 transistors with res and cap low, and p2 by 1.86 ns at sf with res and cap high. The resistor corner,
-the skew of the first stage's trip point and the 0.1 to 0.3 ns lag of p1 behind p1b each widened the
-spread. The stages that drive p1 and p2 are now wider, so both halves turn off together, and the lead
-resistors are 27 um. The lead spans 1.058 to 1.908 ns over 22 corners (`doc/attempts/clock_lead_skew-1.md`).
+the skew of the first stage's trip point and the 0.1 to 0.3 ns lag of p1 behind p1b each widen the
+spread. Wider stages before p1 and p2 and 27 um lead resistors gave 1.058 to 1.908 ns over 22
+corners, but the whole circuit then drew 2.015 mW at tt_1v80_27c, over the power row, with 40 uA
+more in the clock generator. The change was undone and the row is open
+(`doc/attempts/clock_lead_skew-1.md`).
 
 ## Benches
 
@@ -178,4 +180,4 @@ sampler through its source and pulled vbn down with it. The drive is now kept at
 | startup | 2, separate common-mode reference | doc/attempts/startup-2.md | 2.56 us (schematic, ring, tt_1v80_27c), met |
 | settle_int1 | 1, wider Cs1 and Cs3 switches | doc/attempts/settle_int1-1.md | 53.6 ns (schematic, settle, ss_1v62_m40c) |
 | settle_int1 | 2, wider input pair and more tail current, 0.2 pF on the lowpass outputs | doc/attempts/settle_int1-2.md | 48.3 ns (schematic, settle, ss_1v62_m40c), met |
-| clock_early_lead at fs_1v62_m40c_rclow | 1, p1 level with p1b, lead resistor re-centred | doc/attempts/clock_lead_skew-1.md | 1.058 ns (extracted core, clock, fs_1v62_m40c_rclow), met |
+| clock_early_lead at fs_1v62_m40c_rclow | 1, p1 level with p1b, lead resistor re-centred | doc/attempts/clock_lead_skew-1.md | 1.058 ns (extracted core, clock, fs_1v62_m40c_rclow), met, but power 2.015 mW (tone, tt_1v80_27c), undone |

@@ -24,10 +24,10 @@ The widest sizing put p1 ahead of p1b, and the middle one levels the halves at b
 Each sizing ran the clock bench in a copy of the project. The final sizing ran there at 22 corners,
 the corners of `benches/crossings.toml` and 13 further combinations of skew, supply, temperature and
 passives from a longer corner file of that copy, and with 10 fixed-seed mismatch samples
-(`--samples 10`) at fs_1v62_m40c_rclow and sf_1v62_85c_rchigh. After it landed, the seven corners
-of `benches/crossings.toml` were run again in the project:
-
-    signoff sim benches/crossings.toml clock --corner CORNER --samples 0 --out build/sim/crossings/clock_CORNER
+(`--samples 10`) at fs_1v62_m40c_rclow and sf_1v62_85c_rchigh. It then ran in the clean-clone
+`make test`, whose tone bench gave the power at tt_1v80_27c. A copy of the tone bench cut to 30 us,
+with a 0 V source in the supply of each block, split that power between the blocks for the old and
+the new netlist.
 
 ## Figure
 
@@ -36,3 +36,9 @@ later half leads by at most 1.908 ns (sf_1v62_85c_rchigh), and 1.943 ns in the w
 samples. Over the sign-off corners, the four crossings, the three skewed corners and 13 further
 combinations of skew, supply, temperature and passives the lead spans 1.058 to 1.908 ns and the
 non-overlap 2.18 to 4.40 ns. Integrator 1 settles in 47.3 ns at ss_1v62_m40c (47.2 ns before).
+
+The power row failed. The whole circuit drew 2.015 mW at tt_1v80_27c against at most 2.0 mW (1.961
+mW before). In the split, the clock generator drew 120.8 uA instead of 81.1 uA and the core returned
+9.9 uA more to the supply, while the clock bench alone shows only 0.5 uA more. The cause within the
+whole circuit was not found, so the change was undone and the row stays in `signoff/pending` with
+0.94 ns.
