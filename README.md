@@ -91,7 +91,7 @@ full rules, LVS and extraction, and its charge-transfer bench holds the array ra
 | Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
 | Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
 
-CI takes 24 minutes on 8 cores. The three ring runs take 9.5 minutes and the tone run 13 minutes
+CI takes 24 to 26 minutes on 8 cores. The three ring runs take 9.5 minutes and the tone run 13 minutes
 after them, so the tone run sets the time.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
