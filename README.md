@@ -117,9 +117,9 @@ each array, each dummy shorted on the bottom-plate net of its column, with a gro
 between the halves and a grounded met4 line between columns. Cin, its trim units and Cs2 sit in one
 row beside the arrays, and the bottom row mirrors the top one, so that Cin, Cs2 and every trim bit
 share one centroid over both halves. Cs2 is not built from the array unit and sits about 140 um from
-the centroid of C1, so Q is exposed to a gradient across the core, which no row measures yet. The switches sit above the capacitors they
-serve, and no top-plate track of Cs1 or Cs3 crosses a left-plate track. Every port is labelled on met3
-in the top cell.
+the centroid of C1, so Q is exposed to a gradient across the core, which no row measures yet. The
+switches sit above the capacitors they serve, and no top-plate track of Cs1 or Cs3 crosses a
+left-plate track. Every port is labelled on met3 in the top cell.
 
 ## Set-up
 
