@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test unit signoff tone ring plots clean layout layout-plot
+.PHONY: all logic test unit signoff tone ring calibrate plots clean layout layout-plot
 
 all: logic
 
@@ -12,8 +12,31 @@ build/pocband_cal.vvp: rtl/pocband_cal.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s pocband_cal -o $@ $<
 
+# logic benches, figures on stdout and everything else in build/logic
+LOGIC_DIR := build/logic
+
+.PHONY: logic-bench flow flow-unit
+
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -Wall -s pocband_cal_tb -o $(LOGIC_DIR)/cal_tb.vvp rtl/pocband_cal.sv tb/pocband_cal_tb.sv
+	@iverilog -g2012 -Wall -s pocband_cal_reset_tb -o $(LOGIC_DIR)/reset_tb.vvp rtl/pocband_cal.sv tb/pocband_cal_reset_tb.sv
+	@vvp -n $(LOGIC_DIR)/cal_tb.vvp > $(LOGIC_DIR)/cal_tb.log
+	@vvp -n $(LOGIC_DIR)/reset_tb.vvp > $(LOGIC_DIR)/reset_tb.log
+	@grep -E '^(FAIL|UNKNOWN) ' $(LOGIC_DIR)/cal_tb.log $(LOGIC_DIR)/reset_tb.log >&2 || true
+	@test "$$(grep -cxE 'failures = [0-9]+' $(LOGIC_DIR)/cal_tb.log)" = 1 || { echo "no single failures line in $(LOGIC_DIR)/cal_tb.log" >&2; exit 1; }
+	@test "$$(grep -cxE 'unknown_outputs = [0-9]+' $(LOGIC_DIR)/reset_tb.log)" = 1 || { echo "no single unknown_outputs line in $(LOGIC_DIR)/reset_tb.log" >&2; exit 1; }
+	@grep -xE 'failures = [0-9]+' $(LOGIC_DIR)/cal_tb.log
+	@grep -xE 'unknown_outputs = [0-9]+' $(LOGIC_DIR)/reset_tb.log
+
+flow-unit:
+	@$(PYTHON) -m pytest -q -p no:cacheprovider flow/tests >&2
+
+flow: flow-unit
+	@$(PYTHON) flow/run_flow.py
+
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests flow/tests
 
 signoff: all layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -25,6 +48,9 @@ tone: all layout
 
 ring: all layout
 	signoff sim signoff/pocband.toml ring --corner tt_1v80_27c
+
+calibrate: all layout
+	signoff sim benches/calibrate.toml calibrate --corner tt_1v80_27c --out build/calibrate
 
 clean:
 	rm -rf build
