@@ -38,15 +38,22 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
      - high
      - Cs1 and Cs3 are 10 and C1, C2 127 of one 157.5 fF unit, a ratio 0.25 % above the ideal, so
        that f0 sits at 100.0 kHz at the typical OTA gain. OTA gain aimed at 60 dB.
-     - ``ring`` bench: ``f0_khz`` at every corner against 100 kHz +- 0.4 % (stretch row
-       ``f0_centred``). The model's sweep of OTA gain against ratio error is pending with the model.
+     - ``ring`` bench: ``f0_khz`` at every corner against 100 kHz +- 0.4 % (row ``f0_centred``).
+       ``model`` bench: the extracted ratios, the OTA gain measured at the same corner and 200
+       calibrated draws (row ``peak_gain_yield``), the model's f0 held within 0.3 % of the ring's
+       at each corner (goals ``f0_model_error_*_pct``). ``tests/test_model.py`` holds the finite-gain
+       pull and loss of 50 dB against the plan's figures. A bias slip that costs both OTAs 12 dB
+       (46 dB at tt) still calibrates to within 12.0 +- 0.4 dB in every draw at tt, ss and ff (model
+       runs in a patched copy).
    * - 4
      - A stale "above" from the wait clears a trim bit.
      - high
      - The comparator latch reads "below" while cmp_en is low. Decisions count from the third cycle
        after cmp_en rises.
-     - In the logic and the comparator. The logic bench case (cmp held high through the wait) is
-       pending with the logic bench.
+     - In the logic and the comparator. ``logic`` bench (row ``logic_bench``): cases
+       ``stale_above_keeps_bits`` and ``stale_above_fifth_trial`` hold cmp high through every wait
+       and the first two cycles of each window. The fault ``cal_guard_first_cycle`` (decisions
+       counted from the first cycle) fails both.
    * - 5
      - 300-cycle tone runs sit on the steep part of the ring-up, so small timing differences move
        the amplitude by more than the agreement limit.
@@ -56,18 +63,24 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
        steady-state gain. The agree bench will read both runs with one fit from one p1 edge.
      - ``tests/test_tone_read.py``: known gain, offset, a start shifted by +- 1 us, a ringing
        approach read against the settled value, a growing output and too few periods, both of
-       which must fail. The agree bench and its planted model fault are pending.
+       which must fail. ``agree`` bench (row ``model_agreement``): transistors and model from the
+       p1 edge at 12.01 us, both read at cycle 300 by ``tools/amplitude_read.py``, whose tests
+       include a start shifted by +- 1 us. The steady state is compared by the goal
+       ``tone_gain_model_error_db`` (tone bench against the model's gain at code 2). No planted
+       model fault runs in CI, because a fault on a goal would rerun every bench.
    * - 6
      - With four trials the end-code flags cannot tell a correct part at code 0 from one 1.2 dB high.
      - medium
      - A fifth trial at code 0 decides cal_high. cal_low is the code-15 end stop.
-     - In the logic. The logic bench cases are pending.
+     - In the logic. ``logic`` bench: answers at codes 0, 1, 14 and 15 with every trial crossing,
+       a gain out of range high (cal_high) and low, and no tone (cal_low).
    * - 7
      - Read literally, the phasing sentence gives each integrator a full delay and the loop grows.
      - medium
      - Each output is sampled while it settles and passed on while it is held (the capacitor table
        of the core).
-     - ``ring`` bench: ``q`` from the decay. The model's pole-radius test is pending with the model.
+     - ``ring`` bench: ``q`` from the decay. ``tests/test_model.py``: the capacitor table's phasing
+       gives a pole radius below 1 and Q 16.0 with ideal parts, the phasing of this case 1.0006.
    * - 8
      - Settling was budgeted as one pole, and OTA input capacitance was counted as damping.
      - medium
@@ -84,7 +97,8 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
      - The noise estimate was low.
      - low
      - Estimate corrected to about 150 uVrms.
-     - The model's noise figure (stretch row ``noise``), pending with the model.
+     - ``model`` bench, stretch row ``noise``: 151, 169 and 189 uVrms at ss, tt and ff, an
+       estimate from kT/C and each OTA's ``.noise``.
    * - 11
      - The gain-yield row can pass while the real filter is detuned: an f0 of 98.5 kHz passes the
        f0 row, and calibration at 100 kHz then leaves the peak about 12.9 dB.
@@ -92,8 +106,9 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
      - The model must take the capacitor ratios and trim steps of the core at each corner and
        check its f0 against ``ring.f0_khz`` within 0.3 %. The project's own row ``f0_centred``
        holds the ring to 100 kHz +- 0.4 %.
-     - ``ring`` bench (``f0_centred``). The model's use of the measured ratios is pending with the
-       model.
+     - ``ring`` bench (``f0_centred``). ``model`` bench: the extracted core's capacitors by charge
+       transfer and the trim steps at each corner, with f0 held against ``ring.f0_khz`` by the goals
+       ``f0_model_error_*_pct`` (0.03 to 0.05 %) and rows ``f0_model_*`` within 0.4 % of 100 kHz.
    * - 12
      - Phase margin was budgeted only in the integrating phase, but the hold phase has a higher
        feedback factor and a lighter load, so the loop is about three times faster there.
@@ -107,8 +122,9 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
      - medium
      - One search per synchronised rising edge of cal_start. Trim, cal_done and the flags hold
        until the next rising edge or reset.
-     - In the logic. The logic bench case (cal_start held high, tone removed) is pending with the
-       logic bench.
+     - In the logic. ``logic`` bench: cal_start held high after cal_done with the tone removed keeps
+       the code and the flags, and a new rising edge starts a search. Cases of cal_start raised and
+       of reset in the middle of a search.
    * - 14
      - A four-input StrongARM behind 100 fF coupling capacitors cannot meet a 2 mV trip-error sigma:
        the input pairs need about 400 fF of gate each, so the coupling passes only about a fifth of

@@ -47,10 +47,12 @@ is SIGNOFF OPEN, with the open items of `signoff/pending`, and the core alone gi
 | Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -3.23 to 3.07 | | | schematic |
 | Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.57 | | | extracted core |
 | Power while filtering | at most 2.0 mW | 1.96 | | | extracted core |
-| Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws (model) | at least 99 % | | | | open: model not built |
-| Model against transistors at cycle 300 | at most 0.3 dB | | | | open: agree bench not built |
-| Logic bench failures, reset unknowns, flow slack and violations | 0, 0, >= 0 ns, 0 | | | | open: not built |
-| Output noise, 10 kHz to 1 MHz (stretch) | at most 200 uVrms | | | | open: model not built |
+| Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws | at least 99 % | 100 | 100 | 100 | model |
+| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.015 | | | extracted core and model |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| Worst setup and hold slack after routing, slow and fast libraries, 5 % derate | at least 0 ns | 97.22, 0.092 | | | OpenROAD flow |
+| Routing and antenna violations | 0 | 0 | | | OpenROAD flow |
+| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 169 | 151 | 189 | model |
 
 Rows of the project, which gate CI like the rows above:
 
@@ -64,6 +66,15 @@ Rows of the project, which gate CI like the rows above:
 | Comparator trip error at the third strobe after en rises | within +- 9 mV | 0.00 | 0.00 | 0.00 | schematic |
 | Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 938.1 | 0.95, 953.5 | 0.93, 926.1 | extracted core |
 | Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.49 to 8.64 | | | extracted core |
+| Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.05 | 100.00 | 100.01 | model |
+| Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.59 | | | model |
+
+Goals of the project, which also gate CI, hold the model to the transistors:
+
+| Goal | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
+|---|---|---|---|---|
+| Model f0 against ring f0 | at most 0.3 % | 0.043 | 0.031 | 0.052 |
+| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.019 | | |
 
 Design targets (stretch rows, printed, gating nothing), all with the extracted core:
 
@@ -123,12 +134,12 @@ left-plate track. Every port is labelled on met3 in the top cell.
 
 ## Set-up
 
-The project needs the tools of this machine: `signoff` (the sign-off command), ngspice 45 with
-d_cosim, Icarus Verilog, Magic and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Python
-packages (`requirements.txt`) and any missing system package. `make layout` draws the core into
-`build/layout/` in about a second, and every simulation of the whole circuit or of a block with the
-core uses its extracted netlist. `make layout-plot` redraws `doc/layout_core.png` with KLayout's
-Python (`$PYTHON_EXE`).
+The project needs the tools of this machine: `signoff` (the sign-off command), ngspice 45 with d_cosim,
+Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A
+PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages (`requirements.txt`) and any missing
+system package. `make layout` draws the core into `build/layout/` in about a second, and every
+simulation of the whole circuit or of a block with the core uses its extracted netlist.
+`make layout-plot` redraws `doc/layout_core.png` with KLayout's Python (`$PYTHON_EXE`).
 
 Figures come from the kit's continuous models (`libs.tech/combined/continuous`), which `signoff`
 loads. Every device is also within the width bins of the kit's default binned ngspice library, so
@@ -138,6 +149,9 @@ the blocks load with either set.
 |---|---|
 | `make tone` | builds the calibration logic and the core layout and runs the whole circuit, with the extracted core, and a 100 kHz tone at the typical corner (about 15 minutes), printing gain_db and power_mw |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make calibrate` | the whole circuit, with the extracted core, runs its own calibration at the typical corner (11,600 cycles, about four hours on one core, outside CI) |
+| `make logic-bench` | the logic's testbench and reset test (seconds) |
+| `make flow` | the OpenROAD flow of the logic (about two minutes on two cores) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which CI prints. `make ring` runs the ring bench at
@@ -186,6 +200,10 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | comp | binary search of the trip point at the 400 mV threshold, with the threshold common mode 10 mV above and below vcm, and at the third strobe after en rises; supply current with en low and high | offset_mv, offset_cmhi_mv, offset_cmlo_mv, offset_wake_mv, idle_ua, active_ua |
 | bias | whole circuit as the load of the bias, clock held, supply ramped from 0 in 1 us and in 1 ms; last time that the bias current lies outside 5 % of its operating point | start_1us_us, start_1ms_us, ibias_ua |
 | ratio | extracted core alone (signoff/pocband_core.toml), charge of one transfer into each held virtual ground | cs1p_err_pct, cs1n_err_pct, cs3p_err_pct, cs3n_err_pct |
+| model | `model/bench.py`: block runs at the corner (both OTAs' DC gain, input capacitance and `.noise`, the extracted core's capacitors and trim steps by charge transfer, 30 fixed-seed mismatch samples of the comparator), then 200 Monte Carlo draws of MIM unit mismatch and trip error, each calibrated by the search of `pocband_cal` and its peak found | cal_yield_pct, f0_khz, q, gain_code2_db, noise_uvrms and the block figures |
+| agree | `model/agree.py`: the whole circuit at code 2 with a tone at 100 kHz from the p1 edge at 12.01 us, 342 cycles, and the model from the same edge with its own block runs; both read at cycle 300 by `tools/amplitude_read.py` | error_db, transistor_mv, model_mv |
+| logic | `tb/pocband_cal_tb.sv` around a behavioural filter and comparator, and the reset test `tb/pocband_cal_reset_tb.sv`, in Icarus | failures, unknown_outputs |
+| flow | `flow/run_flow.py`: the stock OpenROAD flow for `pocband_cal` on sky130hd, slow and fast libraries, 5 % derate, 8 MHz; slack from OpenSTA on the routed design with its parasitics | setup_slack_ns, hold_slack_ns, violations |
 
 The whole-circuit decks use a charge tolerance of 0.1 pC, which halves their run time and moved f0 by
 0.008 % and the ring amplitude by 0.01 % against the default in a comparison run. The logic is a
@@ -210,9 +228,11 @@ The code after reset is 2 (392 fF), the code nearest the nominal 393 fF. A searc
 |---|---|
 | spice/ | one subcircuit a file, hand-written |
 | benches/ | ngspice decks, one a bench, and the d_cosim hook-up of the logic |
-| rtl/ | calibration logic |
+| rtl/, tb/ | calibration logic and its Icarus testbenches |
+| model/ | behavioural model, its block runs, the model and agree benches |
+| flow/ | OpenROAD configuration, constraints and script of the logic |
 | tools/ | measurements that the benches' `meas` lines cannot make, and the plot generator |
 | layout/ | Magic Tcl script of the core and the script of its PNG |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, design notes, PNG plots |
-| tests/ | unit tests of the measurements, with their cases |
+| doc/ | datasheet, design review table, design notes, attempt records, PNG plots |
+| tests/ | unit tests of the measurements and the model, with their cases, and the planted faults |

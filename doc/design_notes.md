@@ -172,6 +172,35 @@ They were left at 1 um.
 ideal drive that gives the cmfb node its DC went negative, turned on the off p1 switch of the cmfb
 sampler through its source and pulled vbn down with it. The drive is now kept at or above ground.
 
+## Model and agreement
+
+**Ringing left by the supply ramp.** The ring bench shows about 25 mV of ringing at f0 before its input
+step, so the agreement read at cycle 300 was first planned as the difference of a run with the tone and
+one without. In the tone deck the ringing at the tone's start is only 0.3 mV (the ring bench's ringing
+comes from its -100 mV input held through the ramp), and the run without the tone read 0.13 mV at cycle
+300 against 204 mV with it (agree bench, tt_1v80_27c, extracted core). The agree bench runs the tone
+alone.
+
+**Amplitude read in the middle of its window.** A fit of a sine with a linear envelope over the tone
+period around cycle 300 read a synthetic ring-up 0.23 % low, because the envelope bends over 80 cycles.
+The fit takes a quadratic envelope (`tools/amplitude_read.py`), which reads it within 0.1 %.
+
+**Wiring across the MIM plates.** The extracted core carries a capacitor across the plates of every
+MIM array, about 5 % of its value (1.0 pF beside the 20.0 pF of C1), which may count the edge that the
+kit's MIM model already holds a second time. Ratios of equal units do not move. Cin and Cs2 differ in
+shape, so their ratio moves, by an amount not yet separated from the real wiring. The model takes the
+capacitors from the same extracted netlist as the transistor benches, so the two agree (gain at code 2:
+11.590 dB model, 11.571 dB tone bench, tt_1v80_27c), and calibration removes the difference on silicon.
+
+**Calibration absorbs a 12 dB loss of OTA gain.** A bias slip that shortens the vbpc resistor from 48
+to 4.8 um costs both OTAs 12 dB (46.5 and 45.7 dB at tt_1v80_27c, ota bench) and moves the output
+common mode to -31 mV. The model still calibrates every one of 200 draws into 12.0 +- 0.4 dB at tt, ss
+and ff (codes near 11), with f0 at 99.63 to 99.67 kHz. A pfet cascode whose gate is on vbp instead of vbpc on one side,
+and one on vbnc, cost less (55 to 59 dB, and 51 dB) and also calibrate into the window in every draw.
+The model's planted fault is therefore a slip that the trim range cannot absorb: the port list of
+pocband_bias with vbnc and vbpc swapped, which leaves both OTAs at about 37 dB, f0 at 98.8 kHz in the
+model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched copy).
+
 ## Attempts
 
 | Row | Attempt | Record | Figure |
