@@ -10,6 +10,15 @@ pocband gain at 100 kHz, trim code 2
 * supply ramp from zero
 vsup vdd 0 pwl(0 0 1u {vdd})
 
+* supply charge on the simulator's own steps, because an average over the interp grid
+* samples the clock edges at the same instants every cycle. the capacitor is held empty
+* until the window, since the operating point would leave volts on it
+fsup 0 qsup vsup 1
+csup qsup 0 10n
+ssup qsup 0 qreset 0 swreset
+vqreset qreset 0 pwl(0 1 77u 1 77.01u 0)
+.model swreset sw vt=0.5 vh=0.1 ron=1m roff=1e15
+
 * 8 MHz clock, 1 ns edges
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clks clk 50
@@ -42,12 +51,19 @@ xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 * by 0.01 % against the default in a comparison run
 .options interp chgtol=1e-13
 .control
-save clk outp outn inps inns vdd vsup#branch
+save clk outp outn inps inns vdd qsup
 tran 2.5n 90.01u
-meas tran x_supply avg i(vsup) from=77.51u to=90.01u
+meas tran x_charge_start find v(qsup) at=77.51u
+meas tran x_charge_end find v(qsup) at=90.01u
 meas tran x_vdd avg v(vdd) from=77.51u to=90.01u
+let x_supply = (x_charge_end - x_charge_start)*10n/12.5u
 let power_mw = -x_supply*x_vdd*1e3
-echo "power_mw = $&power_mw"
+* a capacitor that never charged leaves no figure, so the power row fails
+if power_mw > 0.1
+  echo "power_mw = $&power_mw"
+else
+  echo "supply charge not read"
+end
 let clk = v(clk)
 let bp = v(outp) - v(outn)
 let in = v(inps) - v(inns)

@@ -311,11 +311,14 @@ never overlapped and every edge was found. Its faults follow.
        first lvt stage moves between about 0.64 and 0.83 V with the skew, and p1 trails p1b by 0.1
        to 0.3 ns. With the MIM the fs case was 0.80 ns.
      - low
-     - Open. The right plate still opens first. Wider stages before p1 and p2 with 27 um lead
-       resistors gave 1.058 to 1.908 ns but raised the power to 2.015 mW, so they were undone.
-     - ``signoff/pending`` (``clock_lead_skew``); ``doc/attempts/clock_lead_skew-1.md``;
-       ``benches/crossings.toml`` corners
-       ``fs_1v62_m40c_rclow`` and ``sf_1v62_85c_rchigh``; ``doc/crossings.md``.
+     - The pull-ups of the p1b and p2b drivers are 12 um instead of 16 um, so p1b and p2b rise level
+       with p1 and p2, and the lead resistors are 25 um: 1.064 to 1.877 ns over the sign-off corners
+       and the six crossings. An earlier change with wider p1 and p2 stages was undone because the
+       tone bench read 2.015 mW, an error of its 2.5 ns output grid, which is now read by a charge
+       integrator.
+     - ``clock`` bench at ``fs_1v62_m40c_rclow`` and ``sf_1v62_85c_rchigh`` of
+       ``benches/crossings.toml``; ``doc/attempts/clock_lead_skew-1.md`` to ``-3.md``;
+       ``doc/crossings.md``; ``tone`` bench, row ``power``.
    * - 29
      - Below about 0.4 V the nfet gate is in depletion (16 to 24 fF against about 56 fF), so the
        rising RC edge is faster than with the MIM and the non-overlap is shorter at fast corners:

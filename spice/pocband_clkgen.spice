@@ -31,7 +31,7 @@ xe2dp p2e e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * main phases, delayed from the early ones by an rc stage
 * p1 runs one light stage behind p1b and its last stage is sized to catch up, so both halves
 * of every left-plate gate fall within the early lead
-xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=24 $ early-phase lead, 1 to 2 ns
+xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=25 $ early-phase lead, 1 to 2 ns
 * the lead capacitors are nfet gates, because a mim moves with the resistor over the res and cap
 * corners and spread the lead 2:1. The node falls from vdd at the lead edge, so the gate is inverted
 * down to the trip point of the next stage.
@@ -43,20 +43,20 @@ xm1bp m1y m1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=
 xm1cn m1z m1y vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm1cp m1z m1y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm1dn p1b m1z vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.7 pf of pfet gates
-xm1dp p1b m1z vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1dp p1b m1z vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ slow rise, p1b level with p1 at fs
 xm1kn m1k m1z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1kp m1k m1z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1en p1 m1k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.2 pf of nfet gates
 xm1ep p1 m1k vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=24
+xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=25
 xm2c vss m2r vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xm2bn m2y m2r vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2bp m2y m2r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2cn m2z m2y vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm2cp m2z m2y vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2dn p2b m2z vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2dp p2b m2z vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2dp p2b m2z vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2kn m2k m2z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2kp m2k m2z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2en p2 m2k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

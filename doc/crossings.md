@@ -90,11 +90,13 @@ against the passives, and fast transistors cold at 1.98 V, where the non-overlap
 
 | Figure | Limit | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | ff_1v98_m40c_rclow |
 |---|---|---|---|---|
-| clk_nonoverlap_ns | 2 to 5 ns | 3.14 | 3.46 | 2.12 |
-| clk_early_lead_ns | 1 to 2 ns | **0.94** | 1.62 | 1.15 |
-| clk_early_lead_max_ns | 1 to 2 ns | 1.13 | 1.86 | 1.27 |
-| clk_phase_ns | at least 55 ns | 58.9 | 58.5 | 60.0 |
-| clk_strobe_rise_ns | | 17.1 | 31.2 | 20.9 |
+| clk_nonoverlap_ns | 2 to 5 ns | 3.17 | 3.50 | 2.14 |
+| clk_early_lead_ns | 1 to 2 ns | 1.06 | 1.79 | 1.26 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.12 | 1.88 | 1.29 |
+
+These are the runs of `doc/attempts/clock_lead_skew-2.md`, with the p1b and p2b pull-ups at 12 um and
+the lead resistors at 25 um. With the former 16 um pull-ups and 24 um resistors the earlier half led
+by only 0.94 ns at fs_1v62_m40c_rclow.
 
 ### comp
 
@@ -159,15 +161,15 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
   (3.5 by 2 um), which follow the transistors and not the cap corner, and the lead spans 1.07 to
   1.77 ns over the three sign-off corners and the four crossings with a non-overlap of 2.33 to
   4.26 ns.
-- Early lead at skewed corners. At fs transistors with res and cap low the earlier half still leads
-  by only 0.94 ns, and at sf with res and cap high the later half leads by 1.86 ns, so the spread is
-  close to the whole window. The resistor corner, the skew of the first stage's trip point and the
-  lag of p1 behind p1b each add to it. It stands in `signoff/pending` (`clock_lead_skew`). Wider
-  stages before p1 and p2 with longer lead resistors held the lead within 1.06 to 1.91 ns, but the
-  whole circuit then drew 2.015 mW, over the power row, so they were undone
-  (`doc/attempts/clock_lead_skew-1.md`).
-- Output common mode. The error reaches -13.8 mV at ss_1v62_m40c_rclow and +10.4 mV at
-  ff_1v98_85c_rchigh, outside the +- 10 mV rows. It follows the ratio of the folding sinks to the
+- Early lead at skewed corners. With the former sizing the earlier half led by only 0.94 ns at fs
+  transistors with res and cap low, and the later half by 1.86 ns at sf with res and cap high. The
+  resistor corner, the skew of the first stage's trip point and the lag of p1 behind p1b each added to
+  the spread. The pull-ups of the p1b and p2b drivers are now 12 um, so p1b and p2b rise level with
+  p1 and p2, and the lead resistors 25 um. The lead then spans 1.06 to 1.88 ns over the sign-off
+  corners and the six crossings (`doc/attempts/clock_lead_skew-2.md`). An earlier attempt that looked
+  to raise the power had only moved the clock edges against the tone bench's output grid.
+- Output common mode. The error reaches -13.8 mV at ss_1v62_m40c_rclow, +10.4 mV at
+  ff_1v98_85c_rchigh and +10.6 mV at ff_1v98_m40c_rclow, outside the +- 10 mV rows. It follows the ratio of the folding sinks to the
   tail and top sources, which moves with the transistor corner and the bias resistor together. It is
   left open in `signoff/pending`. The comparator rows test 10 mV of common-mode difference. At
   15 mV the same bench gives a trip error within 1.3 mV at both of these corners (a temporary copy of

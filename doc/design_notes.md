@@ -36,11 +36,28 @@ over the three sign-off corners and the four crossings (clock bench, `doc/crossi
 transistors with res and cap low, and p2 by 1.86 ns at sf with res and cap high. The resistor corner,
 the skew of the first stage's trip point and the 0.1 to 0.3 ns lag of p1 behind p1b each widen the
 spread. Wider stages before p1 and p2 and 27 um lead resistors gave 1.058 to 1.908 ns over 22
-corners, but the whole circuit then drew 2.015 mW at tt_1v80_27c, over the power row, with 40 uA
-more in the clock generator. The change was undone and the row is open
-(`doc/attempts/clock_lead_skew-1.md`).
+corners, but the tone bench then read 2.015 mW at tt_1v80_27c, over the power row, with 40 uA
+more in the clock generator, and the change was undone (`doc/attempts/clock_lead_skew-1.md`). The
+40 uA were not real (see the power reading under Benches). The pull-ups of the p1b and p2b drivers are
+now 12 um instead of 16 um, so p1b and p2b rise level with p1 and p2, and the lead resistors are
+25 um. The lead spans 1.064 to 1.877 ns and the non-overlap 2.141 to 4.264 ns over the three
+sign-off corners and the six of `benches/crossings.toml` (`doc/attempts/clock_lead_skew-2.md`).
 
 ## Benches
+
+**Power read from the output grid.** The tone bench took its power as the average of i(vsup) over
+the points that `.options interp` puts on a 2.5 ns grid. The 125 ns clock period is exactly 50 of
+those steps, so the sub-nanosecond supply spikes at the clock edges were sampled at the same instants
+of every cycle. The reading depended on where the edges fell against the grid: it gave the clock
+generator 81 uA against 56 uA averaged over every time step, and a few hundredths of a nanosecond of
+edge shift moved the power by 0.01 to 0.05 mW. A current-controlled source now copies the supply
+current into a 10 nF capacitor, which integrates it on the simulator's own steps, and the bench reads
+the charge at both ends of the window. The capacitor is held empty by a switch until 0.5 us before the
+window. Its first version had only a 1e15 Ohm leak, so the operating point's 45 nA left it at 45 MV,
+the 1.35 V that the window adds vanished in the solver's tolerance, and the power row passed on
+-0 mW (`build/sim/tone_fix`). The bench now prints no power figure when no charge was read, so the
+row fails. The tone bench now reads 1.945 mW at tt_1v80_27c (`build/sim/tone_fix2`), against
+1.961 mW from the grid.
 
 **Trim capacitance read 1.4 % low.** Integrating the spiky switch current with `meas integ` over the
 coarse output points gave Cin = 370.7 fF. A current-controlled current source now copies the current
@@ -210,3 +227,10 @@ model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched 
 | settle_int1 | 1, wider Cs1 and Cs3 switches | doc/attempts/settle_int1-1.md | 53.6 ns (schematic, settle, ss_1v62_m40c) |
 | settle_int1 | 2, wider input pair and more tail current, 0.2 pF on the lowpass outputs | doc/attempts/settle_int1-2.md | 48.3 ns (schematic, settle, ss_1v62_m40c), met |
 | clock_early_lead at fs_1v62_m40c_rclow | 1, p1 level with p1b, lead resistor re-centred | doc/attempts/clock_lead_skew-1.md | 1.058 ns (extracted core, clock, fs_1v62_m40c_rclow), met, but power 2.015 mW (tone, tt_1v80_27c), undone |
+| clock_early_lead at fs_1v62_m40c_rclow | 2, p1b and p2b pull-ups 12 um, lead resistors 25 um | doc/attempts/clock_lead_skew-2.md | 1.064 ns (extracted core, clock, fs_1v62_m40c_rclow), met; power 1.945 mW (tone with the charge reading, tt_1v80_27c), kept |
+| clock_early_lead at fs_1v62_m40c_rclow | 3, p1b and p2b pull-ups 12 um, lead resistors 24 um | doc/attempts/clock_lead_skew-3.md | 1.033 ns (extracted core, clock, fs_1v62_m40c_rclow), met with 0.03 ns of margin, not kept |
+| ota_swing, gain at 0.3 V a side at ff_1v62_85c | 1, half the top-source current, wider cascodes | doc/attempts/ota_swing-1.md | 48.8 dB (extracted core, ota copy), settling 53.5 ns, not met |
+| ota_swing | 2, wider cascodes, vbpc resistor 30 um | doc/attempts/ota_swing-2.md | 46.3 dB (extracted core, ota copy), top sources in triode at ss, not met |
+| ota_cm_crossing | 1, vbn from a 1/40 replica of the OTA half | doc/attempts/ota_cm_crossing-1.md | -79 to +21 mV over nine corners (extracted core, ota), not met |
+| ota_cm_crossing | 2, 1/20 replica | doc/attempts/ota_cm_crossing-2.md | -9.7 to +21.1 mV over nine corners, not met |
+| ota_cm_crossing | 3, 1/5.4 replica in the OTA's model bins | doc/attempts/ota_cm_crossing-3.md | +1.1 to +7.4 mV over nine corners, met, but 40 uA more and about 2.02 mW, not kept |
