@@ -66,8 +66,9 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
        which must fail. ``agree`` bench (row ``model_agreement``): transistors and model from the
        p1 edge at 12.01 us, both read at cycle 300 by ``tools/amplitude_read.py``, whose tests
        include a start shifted by +- 1 us. The steady state is compared by the goal
-       ``tone_gain_model_error_db`` (tone bench against the model's gain at code 2). No planted
-       model fault runs in CI, because a fault on a goal would rerun every bench.
+       ``tone_gain_model_error_db`` (tone bench against the model's gain at code 2). The planted
+       fault ``core_trim_bit_order`` (trim pins reversed at the top level) reads 0.36 dB at cycle
+       300 and fails ``model_agreement``.
    * - 6
      - With four trials the end-code flags cannot tell a correct part at code 0 from one 1.2 dB high.
      - medium
@@ -276,9 +277,13 @@ to 5.1 us). Their faults follow.
        about vbpc plus its threshold. The top sources have only 27 mV of spare drain voltage at ss,
        1.62 V, -40 C, so vbpc cannot simply be raised.
      - medium
-     - Open. Less cascode-branch current (both vdsat fall) with vbpc centred again at ff, 1.62 V,
-       85 C, and an ``ota`` bench case at +- 0.3 V of swing.
-     - ``signoff/pending`` (``ota_swing``).
+     - vbpc comes from one lvt diode, whose overdrive grows from ss -40 C to ff 85 C about as the
+       top-source vdsat does, both cascodes are five times wider and vbnc is lower. The gain at
+       0.3 V a side is 50.6 and 50.3 dB at ff, 1.62 V, 85 C and 59.9 and 59.4 dB at ss, 1.62 V,
+       -40 C. Integrator 1's phase margin at ss_1v62_m40c falls to 62.7 deg. The change was read
+       by a reviewer (fifth round).
+     - ``swing`` bench, rows ``ota1_gain_swing`` and ``ota2_gain_swing``;
+       ``doc/attempts/ota_swing-1.md`` to ``-3.md``.
    * - 27
      - The OTA gain sits below the plan's 60 dB design target: 55.1 dB at ff_1v98_85c and 51.8 to
        52.0 dB at ff, 1.62 V, 85 C.
@@ -334,3 +339,67 @@ never overlapped and every edge was found. Its faults follow.
      - None. The time that the gaps take from settling is bounded by the shorter-phase row (57.6
        ns at ss_1v62_m40c against at least 55 ns), and the settling rows are met with it.
      - ``clock`` bench, row ``clock_phase``; ``settle`` bench.
+
+Fifth round
+-----------
+
+The OTA bias was changed for the gain at full swing (row 26): vbpc from one lvt diode in place of a
+diode lifted by a resistor, both cascodes five times wider and vbnc lower. The change was read by a
+reviewer who had no part in it, from the specification, the plan and the two changed netlists only.
+The reviewer's decks put the OTA in a DC servo and in an AC loop with ideal switch resistances,
+without the core, and loaded the kit's binned ngspice library. Sign-off loads the continuous models,
+and the project's benches hold the extracted core. Its faults follow, each with the figure of the
+project's own bench beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - At fs, 1.62 V, 85 C the gain at 0.3 V a side is 37.8 dB (24.6 dB before the change), with
+       the input pair 30 mV and the low-side nfet cascode 18 mV from triode, because vbnc sits at
+       1.075 V there. The same deck with the continuous models gives 48.6 dB.
+     - medium
+     - None in the circuit. The swing bench gives 50.98 and 50.62 dB at fs_1v62_85c_rchigh and
+       59.1 and 58.8 dB at fs_1v62_m40c_rclow. The binned and continuous model sets differ by
+       about 11 dB in this case, and sign-off uses the continuous set.
+     - ``swing`` bench at ``fs_1v62_85c_rchigh`` and ``fs_1v62_m40c_rclow`` of
+       ``benches/crossings.toml``; ``doc/crossings.md``.
+   * - 32
+     - The wider nfet cascode halves the fold pole (about 1.2 to 0.6 GHz at ss, -40 C). In the hold
+       phase with only C1 and 100 fF on the output the phase margin is 47.5 deg at fs, 1.62 V,
+       -40 C (49.7 deg with the continuous models) and 67.5 to 68.5 deg before, and a step rings
+       at about 500 MHz. With 0.5 pF of load it is 63.8 to 66.5 deg.
+     - medium
+     - None. With the extracted core in place of C1 alone, the lowest margin of p1 and p2,
+       unloaded and at 0.5 pF, is 62.7 deg at ss_1v62_m40c, 61.7 deg at ss_1v62_m40c_rclow and
+       64.4 deg at fs_1v62_m40c_rclow, above the 60 deg rows and under the 70 deg design target.
+       Both integrators settle within 45 ns at ss_1v62_m40c.
+     - ``ota`` bench, rows ``ota1_pm`` and ``ota2_pm``, stretch rows ``ota1_pm_design`` and
+       ``ota2_pm_design``; ``settle`` bench.
+   * - 33
+     - At ff, 1.62 V, 85 C the gain at 0.3 V a side is 1.2 dB above 50 dB, and 3 of 40 fixed-seed
+       mismatch draws fall to 49.05, 49.46 and 49.75 dB (median 51.3 dB). vbpc spreads by 22 mV
+       sigma from its single small diode and vbnc by 12 mV.
+     - low
+     - None. The gain rows of the specification hold at the nominal corners, and the swing rows
+       are read without mismatch. The draws were run with the binned models only.
+     - ``swing`` bench, rows ``ota1_gain_swing`` and ``ota2_gain_swing`` (nominal).
+   * - 34
+     - The comment of the vbpc diode gave 0.77 V below vdd at ff 85 C (0.718 V in the reviewer's
+       deck) and said that the top sources keep the same margin at both ends. At 0.3 V of swing
+       they keep 43 mV at ss_1v62_m40c and 109 mV at ff, 1.62 V, 85 C.
+     - low
+     - The comment now says that the top sources stay out of triode at both ends, and names the
+       supply of its figures (766 and 887 mV below vdd at 1.62 V in the swing bench).
+     - ``spice/pocband_bias.spice``.
+
+The reviewer found no fault in the start-up of the new bias (supply ramps of 10 us and 100 ns at
+three corners, and a DC solve from zero current), in the output common mode (within 2 mV of its
+value before the change), or in the loop phase margin of the integrating phase with the full load
+(107 to 114 deg).

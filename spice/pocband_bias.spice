@@ -16,14 +16,15 @@ xskick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.4 l=2 ad=6.21 as=6.21 pd=43.38 ps=43.38 $ 1/18 of the ota tail, same length
 
-* vbpc at half the core current, a cascode replica lifted by ir so the ota sources keep about 0.25 v
+* vbpc at half the core current, one lvt diode far above the cascode density
+* its overdrive over the cascode's grows from ss -40 c to ff 85 c about as the top-source vdsat
+* does, so the top sources stay out of triode at both ends. a resistor drop grew much faster.
 xnbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrbpc dpc vbpc vss sky130_fd_pr__res_high_po_0p35 l=48
-xdbpc dpc dpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 1/12 of the ota cascode
+xdbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.85 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 0.77 v below vdd at ff 85 c, 0.89 v at ss -40 c, both at 1.62 v
 
 * vbnc, a long narrow diode that tracks the sink saturation voltage over corners
 xpbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ sinks 65 to 80 mv out of triode
+xdbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.7 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ centred for 0.3 v of swing
 
 * wire loads of the lines to both otas, 400 um of met2 at 0.12 ff/um
 cwvbn vbn vss 48f

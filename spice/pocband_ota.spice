@@ -24,10 +24,10 @@ xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0
 xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
 
 * cascodes and top current sources
-xncp outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short, keeps the fold pole near 600 mhz
-xncn outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpcp outp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt for swing at 1.62 v
-xpcn outn vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xncp outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=100 l=0.75 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16 $ low vdsat and gds at 0.3 v of swing, fold pole traded for it
+xncn outn vbnc fn vss sky130_fd_pr__nfet_01v8 w=100 l=0.75 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+xpcp outp vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16 $ lvt and wide for swing at 1.62 v
+xpcn outn vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=2 ad=21.75 as=43.5 pd=150.58 ps=301.16
 xsrcp pp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 67 ua at tt
 xsrcn pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

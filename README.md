@@ -193,6 +193,7 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | ring | whole circuit with the logic, supply ramp from 0, input step of -100 to +100 mV at 20 us, 300 cycles of ring; `tools/ring_fit.py` fits one complex pole pair to the output held late in p1 | f0_khz, q, startup_us |
 | tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 624 cycles; `tools/tone_read.py` takes the phasor of every tone period from the held samples and extrapolates their approach to the steady-state gain | gain_db, power_mw |
 | ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2 (margins are the lowest of the phases and loads) |
+| swing | the ota bench with each output held 0.3 V from vcm; its rows run at 1.62 V | int1_gain_db, int2_gain_db and the other ota figures |
 | settle | each integrator with core, clock generator and OTAs at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
 | switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |
 | trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |

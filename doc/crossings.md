@@ -10,8 +10,9 @@ their schematics:
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 --out build/sim/crossings/BENCH_CORNER
 
-All runs in the tables were made from one state of the sources, after the clock generator was mended
-(below).
+The ota, settle and bias tables were run after the OTA bias was changed for the gain at full swing
+(vbpc from one lvt diode, wider cascodes). The other tables were run from the state before it, after
+the clock generator was mended (below), because their benches hold none of the changed devices.
 
 | Corner | Process | Supply | Temperature | res, cap |
 |---|---|---|---|---|
@@ -21,7 +22,7 @@ All runs in the tables were made from one state of the sources, after the clock 
 | ff_1v98_85c_rchigh | ff | 1.98 V | 85 C | high |
 | fs_1v62_m40c_rclow | fs | 1.62 V | -40 C | low (clock only) |
 | sf_1v62_85c_rchigh | sf | 1.62 V | 85 C | high (clock only) |
-| ff_1v98_m40c_rclow | ff | 1.98 V | -40 C | low (clock only) |
+| ff_1v98_m40c_rclow | ff | 1.98 V | -40 C | low (clock and ota) |
 
 ## Results
 
@@ -30,26 +31,30 @@ Each value comes from `build/sim/crossings/BENCH_CORNER`. Misses are in bold. Th
 
 ### ota
 
-| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
-|---|---|---|---|---|---|
-| int1_gain_db | at least 50 dB | 57.5 | 52.0 | 56.6 | 56.4 |
-| int2_gain_db | at least 50 dB | 56.9 | 51.8 | 56.0 | 56.2 |
-| int1_pm_deg | at least 60 deg | 76.7 | 78.4 | 76.0 | 78.1 |
-| int2_pm_deg | at least 60 deg | 80.1 | 80.4 | 79.0 | 80.5 |
-| int1_cm_pm_deg | at least 60 deg | 96.3 | 96.2 | 96.9 | 94.8 |
-| int2_cm_pm_deg | at least 60 deg | 91.1 | 93.8 | 91.6 | 92.9 |
-| int1_cm_err_mv | within +- 10 mV | -9.06 | 3.56 | **-13.82** | **10.16** |
-| int2_cm_err_mv | within +- 10 mV | -7.92 | 3.78 | **-12.98** | **10.42** |
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | ff_1v98_m40c_rclow |
+|---|---|---|---|---|---|---|
+| int1_gain_db | at least 50 dB | 61.1 | 57.1 | 61.5 | 59.8 | 62.3 |
+| int2_gain_db | at least 50 dB | 60.6 | 56.8 | 61.0 | 59.5 | 62.0 |
+| int1_pm_deg | at least 60 deg | 62.7 | 67.6 | 61.7 | 66.8 | 63.7 |
+| int2_pm_deg | at least 60 deg | 68.7 | 71.2 | 67.0 | 71.3 | 68.3 |
+| int1_cm_pm_deg | at least 60 deg | 89.9 | 93.1 | 92.8 | 90.3 | 93.9 |
+| int2_cm_pm_deg | at least 60 deg | 84.8 | 90.3 | 87.2 | 88.2 | 91.1 |
+| int1_cm_err_mv | within +- 10 mV | -8.13 | 3.49 | **-11.16** | 9.75 | 9.90 |
+| int2_cm_err_mv | within +- 10 mV | -6.85 | 3.69 | **-10.05** | 9.96 | **10.21** |
+
+The OTA gain with each output 0.3 V from vcm is in the `swing` bench, whose rows run at ss_1v62_m40c
+and at ff_1v98_85c with the supply at 1.62 V: 59.9 and 59.4 dB, and 50.6 and 50.3 dB
+(`build/sim/swing_ss`, `build/sim/swing_ff`).
 
 ### settle
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| int1_ns | at most 50 ns | 47.2 | 29.8 | 31.7 | 35.9 |
-| int2_ns | at most 50 ns | 46.5 | 27.9 | 30.9 | 34.0 |
+| int1_ns | at most 50 ns | 44.5 | 27.1 | 29.8 | 33.1 |
+| int2_ns | at most 50 ns | 43.9 | 25.5 | 29.1 | 31.4 |
 
 The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. The
-project's 45 ns margin rows (stretch) miss at ss_1v62_m40c.
+project's 45 ns margin rows (stretch) hold at ss_1v62_m40c.
 
 ### switch
 
@@ -117,8 +122,8 @@ Without mismatch the trip point is zero within the 31 uV step of the search.
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| start_1us_us | at most 10 us | 0.95 | 0.94 | 0.95 | 0.92 |
-| start_1ms_us | at most 1010 us | 953.5 | 935.0 | 954.5 | 920.6 |
+| start_1us_us | at most 10 us | 0.95 | 0.94 | 0.96 | 0.93 |
+| start_1ms_us | at most 1010 us | 953.2 | 935.2 | 955.4 | 920.9 |
 | ibias_ua | | 9.59 | 21.93 | 12.87 | 18.59 |
 
 The start times are measured from the start of the supply ramp, so the bias follows the supply and
@@ -168,9 +173,11 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
   p1 and p2, and the lead resistors 25 um. The lead then spans 1.06 to 1.88 ns over the sign-off
   corners and the six crossings (`doc/attempts/clock_lead_skew-2.md`). An earlier attempt that looked
   to raise the power had only moved the clock edges against the tone bench's output grid.
-- Output common mode. The error reaches -13.8 mV at ss_1v62_m40c_rclow, +10.4 mV at
-  ff_1v98_85c_rchigh and +10.6 mV at ff_1v98_m40c_rclow, outside the +- 10 mV rows. It follows the ratio of the folding sinks to the
-  tail and top sources, which moves with the transistor corner and the bias resistor together. It is
+- Output common mode. The error reaches -11.2 mV at ss_1v62_m40c_rclow and +10.2 mV at
+  ff_1v98_m40c_rclow, outside the +- 10 mV rows, and +9.96 mV at ff_1v98_85c_rchigh. It follows the
+  ratio of the folding sinks to the tail and top sources, which moves with the transistor corner and
+  the bias resistor together. Before the OTA bias change of `doc/attempts/ota_swing-3.md` it reached
+  -13.8, +10.6 and +10.4 mV at the same corners. It is
   left open in `signoff/pending`. The comparator rows test 10 mV of common-mode difference. At
   15 mV the same bench gives a trip error within 1.3 mV at both of these corners (a temporary copy of
   the bench, not part of the project), so the larger difference costs little trip error but is not
@@ -178,5 +185,7 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
 - Largest trim step. It is 11.3 fF at ss_1v62_m40c and 11.4 fF at ff_1v98_85c_rchigh (cap high),
   over the project's 10 fF stretch target. It gates nothing, and the search needs only positive
   steps (row `trim_step_positive`).
-- Settling margin. Integrator 1 settles in 47.2 ns and integrator 2 in 46.5 ns at ss_1v62_m40c. Both
-  meet the 50 ns row and miss the 45 ns margin rows, which are stretch rows.
+- Phase margin target. Integrator 1's phase margin is 62.7 deg at ss_1v62_m40c and 61.7 deg at
+  ss_1v62_m40c_rclow, above the 60 deg rows but under the 70 deg design target (stretch), because
+  the cascodes widened for the gain at full swing load the fold node. Settling still holds with 10 %
+  margin (44.5 and 43.9 ns at ss_1v62_m40c).

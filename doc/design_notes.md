@@ -127,6 +127,15 @@ but cost 3 to 6 dB of gain and slowed settling, so they were dropped. The drawn 
 load at the outputs, and on the extracted core the unloaded margins are 76.7 to 79.7 degrees (ota
 bench, every corner).
 
+**Gain lost at full swing.** At ff, 1.62 V, 85 C the OTA gain fell from 51.8 dB at rest to 41.9 dB
+with each output 0.3 V from vcm, because the pfet cascode went into triode. vbpc came from a replica
+diode lifted by a resistor, whose drop rose 2.5 times from ss -40 C to ff 85 C while the top-source
+vdsat rose 1.8 times, so no resistor served both ends. vbpc now comes from one lvt diode far above
+the cascode density, both cascodes are five times wider and vbnc is lower. The gain at 0.3 V a side
+is 50.6 and 50.3 dB at ff, 1.62 V, 85 C and 59.9 and 59.4 dB at ss_1v62_m40c (`swing` bench). The
+fold node carries the larger cascodes, so the phase margin of integrator 1 at ss_1v62_m40c fell from
+76.7 to 62.7 deg, under the 70 deg design target.
+
 ## Comparator
 
 **Preamplifier drew current while idle.** The preamplifier and its reference drew about 63 uA while
@@ -209,14 +218,18 @@ shape, so their ratio moves, by an amount not yet separated from the real wiring
 capacitors from the same extracted netlist as the transistor benches, so the two agree (gain at code 2:
 11.590 dB model, 11.571 dB tone bench, tt_1v80_27c), and calibration removes the difference on silicon.
 
-**Calibration absorbs a 12 dB loss of OTA gain.** A bias slip that shortens the vbpc resistor from 48
-to 4.8 um costs both OTAs 12 dB (46.5 and 45.7 dB at tt_1v80_27c, ota bench) and moves the output
-common mode to -31 mV. The model still calibrates every one of 200 draws into 12.0 +- 0.4 dB at tt, ss
+**Calibration absorbs a 12 dB loss of OTA gain.** With the former vbpc bias, a slip that shortened its resistor from 48
+to 4.8 um cost both OTAs 12 dB (46.5 and 45.7 dB at tt_1v80_27c, ota bench) and moves the output
+common mode to -31 mV. The model still calibrated every one of 200 draws into 12.0 +- 0.4 dB at tt, ss
 and ff (codes near 11), with f0 at 99.63 to 99.67 kHz. A pfet cascode whose gate is on vbp instead of vbpc on one side,
 and one on vbnc, cost less (55 to 59 dB, and 51 dB) and also calibrate into the window in every draw.
 The model's planted fault is therefore a slip that the trim range cannot absorb: the port list of
-pocband_bias with vbnc and vbpc swapped, which leaves both OTAs at about 37 dB, f0 at 98.8 kHz in the
-model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched copy).
+pocband_bias with vbnc and vbpc swapped, which left both OTAs at about 37 dB, f0 at 98.8 kHz in the
+model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched copy). Since vbpc
+comes from one lvt diode it sits close to vbnc at tt_1v80_27c, and the swap is caught at
+ss_1v62_m40c instead (OTA1 37.7 dB, f0 98.80 kHz, every draw at code 15). A second circuit fault
+reverses the trim pins at the top level, which the model, measuring its trim on the core itself,
+does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c).
 
 ## Attempts
 
@@ -231,6 +244,7 @@ model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched 
 | clock_early_lead at fs_1v62_m40c_rclow | 3, p1b and p2b pull-ups 12 um, lead resistors 24 um | doc/attempts/clock_lead_skew-3.md | 1.033 ns (extracted core, clock, fs_1v62_m40c_rclow), met with 0.03 ns of margin, not kept |
 | ota_swing, gain at 0.3 V a side at ff_1v62_85c | 1, half the top-source current, wider cascodes | doc/attempts/ota_swing-1.md | 48.8 dB (extracted core, ota copy), settling 53.5 ns, not met |
 | ota_swing | 2, wider cascodes, vbpc resistor 30 um | doc/attempts/ota_swing-2.md | 46.3 dB (extracted core, ota copy), top sources in triode at ss, not met |
+| ota_swing | 3, vbpc from one lvt diode, cascodes five times wider, vbnc lower | doc/attempts/ota_swing-3.md | 50.6 dB (extracted core, swing, ff_1v98_85c at 1.62 V), met; phase margin 62.7 deg at ss_1v62_m40c, kept |
 | ota_cm_crossing | 1, vbn from a 1/40 replica of the OTA half | doc/attempts/ota_cm_crossing-1.md | -79 to +21 mV over nine corners (extracted core, ota), not met |
 | ota_cm_crossing | 2, 1/20 replica | doc/attempts/ota_cm_crossing-2.md | -9.7 to +21.1 mV over nine corners, not met |
 | ota_cm_crossing | 3, 1/5.4 replica in the OTA's model bins | doc/attempts/ota_cm_crossing-3.md | +1.1 to +7.4 mV over nine corners, met, but 40 uA more and about 2.02 mW, not kept |
