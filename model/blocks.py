@@ -5,11 +5,13 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 CODES = 16
 COMPARATOR_SEED = 7100
+COMPARATOR_WORKERS = 4
 THRESHOLD_V = 0.4
 
 
@@ -721,4 +723,7 @@ def comparator(corner, samples, signal_cm_v):
     """Trip errors (V) of samples fixed-seed mismatch samples."""
     if samples < 2:
         raise BlockError("the comparator spread needs at least two samples")
-    return np.array([comparator_trip(corner, COMPARATOR_SEED + index, signal_cm_v) for index in range(samples)])
+    seeds = [COMPARATOR_SEED + index for index in range(samples)]
+    with ThreadPoolExecutor(max_workers=COMPARATOR_WORKERS) as pool:
+        trips = list(pool.map(lambda seed: comparator_trip(corner, seed, signal_cm_v), seeds))
+    return np.array(trips)

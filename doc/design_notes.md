@@ -80,6 +80,11 @@ the same waveform, the reading is 11.5691 dB at 904 cycles after the tone starts
 and 11.5714 dB at 544, and a maximum step of 5 ns instead of 2.5 ns saved only 10 % of the time. The
 bench now ends at 90.01 us, 624 cycles after the tone starts, with six whole tone periods in the fit.
 
+**Model bench slow.** The model bench took 9.3 minutes a corner, eight of them in its 30 comparator
+samples, which ran one after the other, and the model fault reran it at two corners in turn. The
+samples now run four at a time, with the same seeds and the same figures, and the bench takes 2.8
+minutes at tt_1v80_27c.
+
 ## OTA and bias
 
 **Bias current falls with cold.** gm was 0.92 mS at ss_1v62_m40c with 0.56 mW an OTA at typical, because
@@ -229,7 +234,8 @@ model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched 
 comes from one lvt diode it sits close to vbnc at tt_1v80_27c, and the swap is caught at
 ss_1v62_m40c instead (OTA1 37.7 dB, f0 98.80 kHz, every draw at code 15). A second circuit fault
 reverses the trim pins at the top level, which the model, measuring its trim on the core itself,
-does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c).
+does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c). It runs with
+`signoff run --release`, because it adds a ten-minute whole-circuit run.
 
 ## Attempts
 
