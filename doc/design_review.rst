@@ -228,7 +228,8 @@ the runs named, on the extracted core unless the row says otherwise.
      - OTA1 has its own tail width (5 x 95 um, 17 % more current, 0.09 mW at typical). Integrator 1
        now settles in 48.0 ns and integrator 2 in 47.2 ns, 4 and 6 % inside the row, and the
        whole circuit draws 1.96 mW. The 10 % margin aimed at would need about 0.19 mW more, which
-       the power row does not leave.
+       the power row does not leave. Since the OTA bias change of row 26 they settle in 44.5 and
+       43.9 ns, within the 10 % margin, at 1.944 mW.
      - ``settle`` bench, rows ``settle_int1`` and ``settle_int2``, stretch rows
        ``settle_int1_margin`` and ``settle_int2_margin``. ``tone`` bench, row ``power``.
 
@@ -258,7 +259,7 @@ to 5.1 us). Their faults follow.
        diode at 1 um.
      - medium
      - None in the circuit. The comparator runs only while calibrating (1.09 ms), and power while
-       filtering is 1.96 mW with it powered down. Top sources at 2 um, sized for 60 uA, gained 1 to
+       filtering is 1.944 mW with it powered down. Top sources at 2 um, sized for 60 uA, gained 1 to
        1.2 dB and 0.07 mW but spread the output common mode to -16.1 and +7.7 mV, so they were
        left at 1 um and their comment corrected.
      - ``tone`` bench, row ``power`` (comparator powered down).
@@ -290,7 +291,8 @@ to 5.1 us). Their faults follow.
        52.0 dB at ff, 1.62 V, 85 C.
      - low
      - None. The 50 dB row holds at every corner and crossing, and f0 sits within 0.04 % of
-       100 kHz on the extracted core at tt_1v80_27c and ss_1v62_m40c.
+       100 kHz on the extracted core at tt_1v80_27c and ss_1v62_m40c. Since the OTA bias change of
+       row 26 the gain is 59.2 to 61.1 dB at the sign-off corners and 56.8 dB at ff, 1.62 V, 85 C.
      - ``ota`` bench, rows ``ota1_gain`` and ``ota2_gain``; ``ring`` bench, row ``f0_centred``.
 
 Fourth round

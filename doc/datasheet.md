@@ -1,0 +1,178 @@
+# Pocband datasheet
+
+Pocband is a fully differential switched-capacitor bandpass filter for SKY130 that picks the 100 kHz
+pilot tone out of the monitor-photodiode path of an optical-link transceiver. From an 8 MHz clock it
+has a centre frequency of 100 kHz, a Q of 16 and a peak gain of 12.0 dB. A successive-approximation
+search trims the input capacitor at start-up against a threshold, so that the peak gain holds within
+0.4 dB over process, supply, temperature and mismatch.
+
+The filter is a state-variable biquad of two stray-insensitive integrators with folded-cascode OTAs and
+switched-capacitor common-mode feedback. The analog blocks are hand-written SPICE subcircuits, the
+capacitor core is drawn, and the calibration logic is synthesisable SystemVerilog.
+
+## Features
+
+- f0 = fs Cs1 / (2 pi C), 100 kHz at fs = 8 MHz, set by one 157.5 fF MIM unit (10 units against 127)
+- Q of 16 from Cs2 = 98.2 fF, peak gain Cin/Cs2 = 4
+- Input capacitor of 376 fF plus a 4-bit binary trim of about 8 fF a step (0.18 dB)
+- Calibration against a 400 mV peak differential threshold in about 1.1 ms (8,715 clock cycles), or
+  1.4 ms (10,893 cycles) with the fifth trial, with end-stop flags
+- Four-input auto-zeroed StrongARM comparator, powered down outside calibration
+- 1.944 mW at 1.8 V and 27 C while filtering
+- Supply 1.62 to 1.98 V, -40 to 85 C
+
+## Pins
+
+Analog macro `pocband`:
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, at most 100 mV peak differential, centred on vcm |
+| outp, outn | output | bandpass output, common mode vcm, at most 0.5 pF load a side |
+| thp, thn | input | calibration threshold, 400 mV peak differential, centred on vcm |
+| clk | input | 8 MHz clock; p1 while clk is high |
+| t0 to t3 | input | trim code, t3 is the MSB |
+| cmp_en | input | comparator enable; the comparator is powered down while it is low |
+| cmp | output | comparator decision, high when outp - outn exceeds thp - thn late in p1 |
+| vcm | output | common-mode reference (vdd/2) for the source and the threshold |
+
+Calibration logic `pocband_cal`:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the filter's clock |
+| rst_n | input | asynchronous reset, released through a two-flop synchroniser |
+| cal_start | input | a rising edge starts a search |
+| cmp | input | the comparator decision, through a two-flop synchroniser |
+| trim[3:0] | output | to t3..t0; 2 after reset |
+| cmp_en | output | high for the 128 observing cycles of each trial |
+| cal_done | output | high from the end of a search to the next start or reset |
+| cal_low | output | the search ended at code 15 and its trial stayed below the threshold |
+| cal_high | output | the search ended at code 0 and its fifth trial was still above the threshold |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock | | 8 | | MHz |
+| Input amplitude | | | 100 | mV peak differential |
+| Source resistance | | 1 | | kOhm a side |
+| Output load | | | 0.5 | pF a side |
+| Calibration tone | | 100 kHz, 100 mV | | peak differential |
+| Calibration threshold | | 400 | | mV peak differential |
+
+## Electrical characteristics
+
+Each figure is the one that `signoff run signoff/pocband.toml` printed in the clean-clone run named in
+the Results section of the README. Min and max are taken over the three corners of the limits file,
+tt_1v80_27c (typical, 1.8 V, 27 C), ss_1v62_m40c (slow, 1.62 V, -40 C, resistors and capacitors high)
+and ff_1v98_85c (fast, 1.98 V, 85 C, resistors and capacitors low), and typ is the typical corner. A
+figure held at one corner only is given in the column of that corner. Sources are the whole circuit on
+transistors with the extracted core (extracted), a block schematic (schematic), the behavioural model
+with its parameters from block runs at the same corner (model), and the logic in Icarus or the
+OpenROAD flow.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Centre frequency f0 | ring after an input step | 100.02 | 100.04 | 100.04 | 98 to 102 | kHz | extracted |
+| Q | ring after an input step | 15.39 | 15.46 | 15.46 | | | extracted |
+| Gain at 100 kHz before calibration | code 2 | | 11.68 | | 10.0 to 12.3 | dB | extracted |
+| Peak gain after calibration | 200 draws at each corner | 11.78 | | 12.09 | 12.0 +- 0.4 | dB | model |
+| Draws within 12.0 +- 0.4 dB | 200 draws at each corner | 100 | 100 | 100 | at least 99 | % | model |
+| Code after calibration | nominal draw | 3 | 3 | 4 | | | model |
+| Output noise | 10 kHz to 1 MHz, differential, estimate | 157 | 175 | 197 | 200 (aim) | uVrms | model |
+| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.013 | | at most 0.3 | dB | extracted and model |
+| Start-up | bias and output common modes settled | 4.19 | 4.44 | 4.69 | at most 10 | us | extracted |
+| Supply power | filtering, comparator off | | 1.944 | | at most 2.0 | mW | extracted |
+| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step | | | 44.5 | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step | | | 43.9 | at most 50 | ns | extracted |
+| OTA1 DC gain | | 59.5 | 61.1 | 61.1 | at least 50 | dB | extracted |
+| OTA2 DC gain | | 59.2 | 60.8 | 60.8 | at least 50 | dB | extracted |
+| OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 50.6, 50.3 | | 59.9, 59.4 | at least 50 | dB | extracted |
+| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 62.7 | 64.6 | 66.5 | at least 60 | deg | extracted |
+| OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 68.7 | 69.4 | 70.2 | at least 60 | deg | extracted |
+| Output common mode against vcm | OTA1 and OTA2 | -8.1 | 4.0 | 9.6 | +- 10 | mV | extracted |
+| Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -3.23 | | 3.07 | +- 9 | mV | schematic |
+| Smallest step between codes | | 7.40 | 8.58 | 9.95 | | fF | extracted |
+| Largest step between codes | | 8.05 | 9.60 | 11.29 | | fF | extracted |
+| Smallest step between codes | 30 mismatch samples | 8.49 | | | at least 1 | fF | extracted |
+| Clock non-overlap | | 2.34 | 2.97 | 4.26 | 2 to 5 | ns | extracted |
+| Early-phase lead | both halves of every left-plate gate | 1.36 | 1.43 | 1.59 | 1 to 2 | ns | extracted |
+| Logic, failed checks and unknown outputs after reset | | | 0, 0 | | 0 | | Icarus |
+| Logic, worst setup and hold slack | slow and fast libraries, 5 % derate | | 97.2, 0.092 | | at least 0 | ns | OpenROAD flow |
+
+The model figures at the three corners come from its own block runs in the same signoff run: both
+OTAs' DC gain and input capacitance, the extracted core's capacitors by charge transfer, the trim
+steps, 30 mismatch samples of the comparator's trip error and each OTA's output noise from `.noise`.
+ngspice has no periodic noise analysis, so the noise is an estimate: the kT/C of every sampling
+capacitor and each OTA's noise, each shaped by its own transfer to the bandpass output.
+
+## Calibration
+
+The host applies the 100 kHz tone of 100 mV peak differential at inp/inn and a threshold of 400 mV peak
+differential on thp/thn, both centred on vcm, and raises cal_start at least 10 us after power-up. One
+search runs for each rising edge of cal_start after synchronisation. For each trim bit from the MSB down
+the logic sets the bit, waits 2048 clock cycles (five time constants of the Q = 16 envelope), then
+raises cmp_en for 128 cycles. The comparator strobes once a cycle late in p1. Decisions count from the
+third cycle after cmp_en rises, so no decision left from the wait reaches the trial, and any decision
+"above" clears the bit. The result is the largest code whose output stays below the threshold.
+
+| Step | Cycles | Time at 8 MHz |
+|---|---|---|
+| cal_start to the first code change | 3 to 4 | 0.5 us |
+| One trial (wait, window, synchroniser) | 2,178 | 272 us |
+| Four trials | 8,715 | 1.09 ms |
+| Four trials and the fifth at code 0 | 10,893 | 1.36 ms |
+
+| Outcome | trim | cal_done | cal_low | cal_high |
+|---|---|---|---|---|
+| Calibrated | 1 to 14, or 0 or 15 inside the range | 1 | 0 | 0 |
+| Gain too high by more than the range | 0 | 1 | 0 | 1 |
+| Gain too low, or no tone | 15 | 1 | 1 | 0 |
+
+The code, cal_done and the flags hold until the next rising edge of cal_start or a reset. cal_start
+held high does not start another search. Calibration takes the comparator's trip error into account
+only through the spread it leaves in the calibrated peak. The model runs this search, cycle by cycle,
+on every Monte Carlo draw.
+
+### Calibration on transistors
+
+`make calibrate` runs the whole circuit on transistors, with the extracted core and the logic in
+d_cosim, through its own calibration at tt_1v80_27c: the tone and threshold above, cal_start at 15 us
+and 1,456 us in all (about 11,600 cycles). For the same corner the model predicts code 3 for the
+nominal part (155 of its 200 draws end at code 3 and 45 at code 4), a calibrated peak of 11.86 to
+12.07 dB and no flag (model bench in the run named in the Results section of the README). No
+transistor run of the present circuit has been run to the end, so this prediction is not yet
+compared.
+
+## Typical curves
+
+![Bandpass response, model, with the transistor tone](response.png)
+
+![Calibrated peak gain over 200 draws at each corner](yield.png)
+
+![Bandpass output after a 200 mV input step, transistors](ring_tt.png)
+
+![Tone at 100 kHz, code 2, transistors](tone_tt.png)
+
+## Layout
+
+The core is both integrators' capacitor arrays, their switches and the input trim, drawn by a Magic
+script from the kit's device generators. It is 178,653 um2 with 10,465 fF of extracted wiring
+capacitance, and passes DRC, LVS and extraction in its own sign-off configuration. The bias, OTAs,
+clock generator and comparator are schematics.
+
+![Core layout](layout_core.png)
+
+## Known limits
+
+- The output common-mode error reaches -11.2 mV at ss with resistors and capacitors low and +10.2 mV
+  at ff 1.98 V -40 C with them low, outside its +- 10 mV row (crossing corners, schematic OTAs with
+  the extracted core). A replica reference that holds it draws 40 uA more, about 0.07 mW, which the
+  2.0 mW power row does not leave.
+- The phase margin of integrator 1 is 62.7 deg at ss_1v62_m40c, above the 60 deg row and under the
+  70 deg design target, because the cascodes are sized for the gain at 0.3 V a side.
+- Cs2 sits about 140 um from the centroid of C1, so Q is exposed to a gradient across the core.
