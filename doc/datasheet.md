@@ -94,6 +94,8 @@ OpenROAD flow.
 | OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 50.6, 50.3 | | 59.9, 59.4 | at least 50 | dB | extracted |
 | OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 62.7 | 64.6 | 66.5 | at least 60 | deg | extracted |
 | OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 68.7 | 69.4 | 70.2 | at least 60 | deg | extracted |
+| OTA1 common-mode phase margin | | 89.9 | 91.0 | 92.2 | at least 60 | deg | extracted |
+| OTA2 common-mode phase margin | | 84.8 | 88.4 | 89.9 | at least 60 | deg | extracted |
 | Output common mode against vcm | OTA1 and OTA2 | -8.1 | 4.0 | 9.6 | +- 10 | mV | extracted |
 | Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -3.23 | | 3.07 | +- 9 | mV | schematic |
 | Smallest step between codes | | 7.40 | 8.58 | 9.95 | | fF | extracted |
@@ -103,6 +105,7 @@ OpenROAD flow.
 | Early-phase lead | both halves of every left-plate gate | 1.36 | 1.43 | 1.59 | 1 to 2 | ns | extracted |
 | Logic, failed checks and unknown outputs after reset | | | 0, 0 | | 0 | | Icarus |
 | Logic, worst setup and hold slack | slow and fast libraries, 5 % derate | | 97.2, 0.092 | | at least 0 | ns | OpenROAD flow |
+| Logic, routing and antenna violations | after routing | | 0 | | 0 | | OpenROAD flow |
 
 The model figures at the three corners come from its own block runs in the same signoff run: both
 OTAs' DC gain and input capacitance, the extracted core's capacitors by charge transfer, the trim
