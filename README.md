@@ -29,8 +29,10 @@ Every figure below comes from one `make test` on a clean clone (`signoff run sig
 and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout, with
 capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
 junction areas and estimated wire loads. The Source column says which. Both configurations end at
-SIGNOFF PASS. `signoff/pending` holds one item, the output common mode at two crossing corners that
-CI does not run, which three recorded attempts left out of reach (`doc/crossings.md`).
+SIGNOFF PASS. `signoff/pending` holds two items outside CI: the output common mode at two crossing
+corners, which three recorded attempts left out of reach (`doc/crossings.md`), and the whole-circuit
+calibration run of `make calibrate`, which ends at code 1 (11.49 dB) where the model predicts code 3
+(datasheet, calibration on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|

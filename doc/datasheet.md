@@ -145,11 +145,17 @@ on every Monte Carlo draw.
 
 `make calibrate` runs the whole circuit on transistors, with the extracted core and the logic in
 d_cosim, through its own calibration at tt_1v80_27c: the tone and threshold above, cal_start at 15 us
-and 1,456 us in all (about 11,600 cycles). For the same corner the model predicts code 3 for the
+and 1,456 us in all (about 11,600 cycles). The run of the present circuit ended at code 1 with
+neither flag, cal_done at 1,104.3 us after four windows, and a gain at 100 kHz of 11.49 dB at that
+code (`build/calibrate`, extracted core). For the same corner the model predicts code 3 for the
 nominal part (155 of its 200 draws end at code 3 and 45 at code 4), a calibrated peak of 11.86 to
-12.07 dB and no flag (model bench in the run named in the Results section of the README). No
-transistor run of the present circuit has been run to the end, so this prediction is not yet
-compared.
+12.07 dB and no flag (model bench in the run named in the Results section of the README).
+
+The transistor run therefore ends two codes low and 0.1 dB under the 12.0 +- 0.4 dB window. The trial
+at code 2 was decided above the threshold, although the held output peaked at 384 mV against
+400 mV. The comparator output also rose at strobes where the held output was 114 mV and -356 mV, so
+in the whole circuit it gives decisions that its own bench (trip error 0.02 mV without mismatch)
+does not show. The cause is not found, and the item stays open in `signoff/pending`.
 
 ## Typical curves
 

@@ -203,6 +203,13 @@ They were left at 1 um.
 ideal drive that gives the cmfb node its DC went negative, turned on the off p1 switch of the cmfb
 sampler through its source and pulled vbn down with it. The drive is now kept at or above ground.
 
+**Calibration ends low on transistors.** The whole-circuit calibration run at tt_1v80_27c ended at
+code 1 (11.49 dB at 100 kHz) where the model predicts code 3. The trial at code 2 was decided above
+the 400 mV threshold with the held output at 384 mV, and the comparator output rose at strobes where
+the held output was 114 mV and -356 mV, in windows that ended both above and below. The comparator
+bench, which drives the comparator from ideal sources, shows no such decision. The cause is not
+found yet.
+
 ## Model and agreement
 
 **Ringing left by the supply ramp.** The ring bench shows about 25 mV of ringing at f0 before its input
