@@ -68,8 +68,7 @@ below. Where the covering part is not built yet, the case stands in ``signoff/pe
        include a start shifted by +- 1 us. The steady state is compared by the goal
        ``tone_gain_model_error_db`` (tone bench against the model's gain at code 2). The planted
        fault ``core_trim_bit_order`` (trim pins reversed at the top level) reads 0.36 dB at cycle
-       300 and fails ``model_agreement``. It reruns the agree bench for ten minutes, so it runs
-       with ``--release`` only.
+       300 and fails ``model_agreement``.
    * - 6
      - With four trials the end-code flags cannot tell a correct part at code 0 from one 1.2 dB high.
      - medium

@@ -151,11 +151,12 @@ code (`build/calibrate`, extracted core). For the same corner the model predicts
 nominal part (155 of its 200 draws end at code 3 and 45 at code 4), a calibrated peak of 11.86 to
 12.07 dB and no flag (model bench in the run named in the Results section of the README).
 
-The transistor run therefore ends two codes low and 0.1 dB under the 12.0 +- 0.4 dB window. The trial
-at code 2 was decided above the threshold, although the held output peaked at 384 mV against
-400 mV. The comparator output also rose at strobes where the held output was 114 mV and -356 mV, so
-in the whole circuit it gives decisions that its own bench (trip error 0.02 mV without mismatch)
-does not show. The cause is not found, and the item stays open in `signoff/pending`.
+The transistor run therefore ends two codes low and 0.1 dB under the 12.0 +- 0.4 dB window. In the
+whole circuit the comparator held "above" decisions after strobes where the output was 370 to
+388 mV, so it trips 12 to 30 mV under the 400 mV threshold, and the trial at code 2 (output at most
+384 mV) was decided above. Its own bench, a static input on the first strobe after a reset, shows a
+trip error of 0.02 mV without mismatch. The cause is not found, and the item stays open in
+`signoff/pending`.
 
 ## Typical curves
 

@@ -204,11 +204,13 @@ ideal drive that gives the cmfb node its DC went negative, turned on the off p1 
 sampler through its source and pulled vbn down with it. The drive is now kept at or above ground.
 
 **Calibration ends low on transistors.** The whole-circuit calibration run at tt_1v80_27c ended at
-code 1 (11.49 dB at 100 kHz) where the model predicts code 3. The trial at code 2 was decided above
-the 400 mV threshold with the held output at 384 mV, and the comparator output rose at strobes where
-the held output was 114 mV and -356 mV, in windows that ended both above and below. The comparator
-bench, which drives the comparator from ideal sources, shows no such decision. The cause is not
-found yet.
+code 1 (11.49 dB at 100 kHz) where the model predicts code 3. In its four windows the comparator
+held an "above" decision for a clock period after strobes where the output was 370 to 388 mV, so in
+the whole circuit it trips 12 to 30 mV under the 400 mV threshold. The trial at code 2, with the
+output at most 384 mV, was therefore decided above. The comparator also gave pulses of one output
+sample (2.5 ns) at the start of some strobes, with the output as low as -356 mV. Its own bench
+finds the trip point from a static input on the first strobe after a reset, and shows 0.02 mV
+without mismatch. The cause of the difference is not found yet.
 
 ## Model and agreement
 
@@ -241,8 +243,7 @@ model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched 
 comes from one lvt diode it sits close to vbnc at tt_1v80_27c, and the swap is caught at
 ss_1v62_m40c instead (OTA1 37.7 dB, f0 98.80 kHz, every draw at code 15). A second circuit fault
 reverses the trim pins at the top level, which the model, measuring its trim on the core itself,
-does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c). It runs with
-`signoff run --release`, because it adds a ten-minute whole-circuit run.
+does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c).
 
 ## Attempts
 
