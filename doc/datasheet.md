@@ -4,7 +4,8 @@ Pocband is a fully differential switched-capacitor bandpass filter for SKY130 th
 pilot tone out of the monitor-photodiode path of an optical-link transceiver. From an 8 MHz clock it
 has a centre frequency of 100 kHz, a Q of 16 and a peak gain of 12.0 dB. A successive-approximation
 search trims the input capacitor at start-up against a threshold, so that the peak gain holds within
-0.4 dB over process, supply, temperature and mismatch.
+0.4 dB over process, supply, temperature and mismatch in the behavioural model. The one calibration
+run on transistors ends 0.1 dB under that window (see Calibration on transistors).
 
 The filter is a state-variable biquad of two stray-insensitive integrators with folded-cascode OTAs and
 switched-capacitor common-mode feedback. The analog blocks are hand-written SPICE subcircuits, the
@@ -179,6 +180,8 @@ clock generator and comparator are schematics.
 
 ## Known limits
 
+- In the whole circuit the comparator trips 12 to 30 mV under the 400 mV threshold, so calibration
+  on transistors ends two codes lower than the model predicts (11.49 dB at tt_1v80_27c).
 - The output common-mode error reaches -11.2 mV at ss with resistors and capacitors low and +10.2 mV
   at ff 1.98 V -40 C with them low, outside its +- 10 mV row (crossing corners, schematic OTAs with
   the extracted core). A replica reference that holds it draws 40 uA more, about 0.07 mW, which the
