@@ -26,6 +26,14 @@ bthn thns 0 v = v(vcm) - 0.2
 rthp thps thp 1k
 rthn thns thn 1k
 
+* time-step breakpoints every 0.5 ns from 27.5 to 31 ns after each rising clock edge, where the
+* comparator strobe rises at 28.7 ns at tt: with 2.5 ns steps the latch resolved inside one step
+* and the solver could land in either state
+vbk1 bk1 0 pulse(0 1 37.5n 0.5n 0.5n 0.5n 125n)
+rbk1 bk1 0 1k
+vbk2 bk2 0 pulse(0 1 39.5n 0.5n 0.5n 0.5n 125n)
+rbk2 bk2 0 1k
+
 * output load
 coutp outp 0 0.5p
 coutn outn 0 0.5p
