@@ -203,14 +203,21 @@ They were left at 1 um.
 ideal drive that gives the cmfb node its DC went negative, turned on the off p1 switch of the cmfb
 sampler through its source and pulled vbn down with it. The drive is now kept at or above ground.
 
-**Calibration ends low on transistors.** The whole-circuit calibration run at tt_1v80_27c ended at
-code 1 (11.49 dB at 100 kHz) where the model predicts code 3. In its four windows the comparator
-held an "above" decision for a clock period after strobes where the output was 370 to 388 mV, so in
-the whole circuit it trips 12 to 30 mV under the 400 mV threshold. The trial at code 2, with the
-output at most 384 mV, was therefore decided above. The comparator also gave pulses of one output
-sample (2.5 ns) at the start of some strobes, with the output as low as -356 mV. Its own bench
-finds the trip point from a static input on the first strobe after a reset, and shows 0.02 mV
-without mismatch. The cause of the difference is not found yet.
+**Comparator decisions lost in 2.5 ns time steps.** The first whole-circuit calibration run at
+tt_1v80_27c ended at code 1 (11.49 dB) where the model predicts code 3: in its windows the comparator
+held "above" after strobes with the output at 370 to 388 mV, and gave one-sample pulses at others
+with the output as low as -356 mV. A replay of the recorded output into the comparator alone, with
+the clock generator, decided every one of those strobes right. A 70 us run of the whole circuit at
+code 2, comparator enabled, with a 200 mV tone that grows through the threshold (extracted core,
+tt_1v80_27c, a copy of the calibration deck) decided 39 of its 543 strobes wrong, both ways and up
+to 150 mV from the threshold. Its time points were 2.5 ns apart through the strobe: the latch went
+from precharge to a full decision inside one step, and the solver, trapezoidal or Gear, landed in
+either state of the latch. With a time-step breakpoint every 0.5 ns from 27.5 to 31 ns after each
+rising clock edge (the strobe rises at 28.7 ns) the same run decided all 543 strobes right, with
+the trip between 397.1 and 407.1 mV of sampled output, and took 5.4 minutes against 5.5. A run with
+every step at most 0.25 ns (13 minutes) made the same decision at 542 of them; the other is the
+first strobe after cmp_en rises, which the logic does not read. The calibration deck carries these
+breakpoints.
 
 ## Model and agreement
 
