@@ -31,8 +31,10 @@ capacitance only, and the bias, OTAs, clock generator and comparator are their s
 junction areas and estimated wire loads. The Source column says which. Both configurations end at
 SIGNOFF PASS. `signoff/pending` holds two items outside CI: the output common mode at two crossing
 corners, which three recorded attempts left out of reach (`doc/crossings.md`), and the whole-circuit
-calibration run of `make calibrate`, which ends at code 1 (11.49 dB) where the model predicts code 3
-(datasheet, calibration on transistors).
+calibration run of `make calibrate`, whose one finished run ended at code 1 (11.49 dB) where the
+model predicts code 3, through its 2.5 ns time steps across the comparator decision; the deck now
+places breakpoints through the strobe, and its run with them has not finished (datasheet, calibration
+on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|

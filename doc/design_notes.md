@@ -269,3 +269,4 @@ does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_
 | ota_cm_crossing | 1, vbn from a 1/40 replica of the OTA half | doc/attempts/ota_cm_crossing-1.md | -79 to +21 mV over nine corners (extracted core, ota), not met |
 | ota_cm_crossing | 2, 1/20 replica | doc/attempts/ota_cm_crossing-2.md | -9.7 to +21.1 mV over nine corners, not met |
 | ota_cm_crossing | 3, 1/5.4 replica in the OTA's model bins | doc/attempts/ota_cm_crossing-3.md | +1.1 to +7.4 mV over nine corners, met, but 40 uA more and about 2.02 mW, not kept |
+| calibrate_transistors | 1, time-step breakpoints through the comparator strobe in the deck | doc/attempts/calibrate_transistors-1.md | 0 of 543 strobes wrong in a 70 us copy (39 before, extracted core, tt_1v80_27c); the full run not finished |
