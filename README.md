@@ -109,10 +109,10 @@ full rules, LVS and extraction, and its charge-transfer bench holds the array ra
 | Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
 | Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
 
-CI took 36 minutes on 8 cores in the run above, one of which was busy with a calibration run. The
-ring runs and the comparator's 30 mismatch samples come first, and the tone run (about 18 minutes)
-sets the time of the main configuration. The planted faults take 5 minutes after it, and the core's
-own configuration 2 minutes.
+CI took 35 minutes on 8 cores in its last clean-clone run, one core of which was busy with a
+calibration run. The ring runs and the comparator's 30 mismatch samples come first, and the tone run
+(about 18 minutes) sets the time of the main configuration's rows (26 minutes). Its four planted
+faults take 9 minutes after it, and the core's own configuration 2 minutes.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 
