@@ -29,12 +29,10 @@ Every figure below comes from one `make test` on a clean clone (`signoff run sig
 and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout, with
 capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
 junction areas and estimated wire loads. The Source column says which. Both configurations end at
-SIGNOFF PASS. `signoff/pending` holds two items outside CI: the output common mode at two crossing
-corners, which three recorded attempts left out of reach (`doc/crossings.md`), and the whole-circuit
-calibration run of `make calibrate`, whose one finished run ended at code 1 (11.49 dB) where the
-model predicts code 3, through its 2.5 ns time steps across the comparator decision; the deck now
-places breakpoints through the strobe, and its run with them has not finished (datasheet, calibration
-on transistors).
+SIGNOFF PASS. `signoff/pending` holds one item outside CI: the output common mode at two crossing
+corners, which three recorded attempts left out of reach (`doc/crossings.md`). The whole-circuit
+calibration run of `make calibrate`, outside CI, ends at code 3 with neither flag and 11.86 dB at
+tt_1v80_27c, the code that the model predicts (datasheet, calibration on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
@@ -158,7 +156,7 @@ the blocks load with either set.
 |---|---|
 | `make tone` | builds the calibration logic and the core layout and runs the whole circuit, with the extracted core, and a 100 kHz tone at the typical corner (about 15 minutes), printing gain_db and power_mw |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
-| `make calibrate` | the whole circuit, with the extracted core, runs its own calibration at the typical corner (11,600 cycles, about four hours on one core, outside CI) |
+| `make calibrate` | the whole circuit, with the extracted core, runs its own calibration at the typical corner (11,600 cycles, about three and a half hours on one core, outside CI) |
 | `make logic-bench` | the logic's testbench and reset test (seconds) |
 | `make flow` | the OpenROAD flow of the logic (about two minutes on two cores) |
 

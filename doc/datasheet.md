@@ -4,9 +4,9 @@ Pocband is a fully differential switched-capacitor bandpass filter for SKY130 th
 pilot tone out of the monitor-photodiode path of an optical-link transceiver. From an 8 MHz clock it
 has a centre frequency of 100 kHz, a Q of 16 and a peak gain of 12.0 dB. A successive-approximation
 search trims the input capacitor at start-up against a threshold, so that the peak gain holds within
-0.4 dB over process, supply, temperature and mismatch in the behavioural model. The one finished
-calibration run on transistors ended 0.1 dB under that window, through the simulation's time steps across
-the comparator decision, not through the circuit (see Calibration on transistors).
+0.4 dB over process, supply, temperature and mismatch in the behavioural model, and the calibration
+run on transistors at the typical corner ends at the model's code with 11.86 dB (see Calibration on
+transistors).
 
 The filter is a state-variable biquad of two stray-insensitive integrators with folded-cascode OTAs and
 switched-capacitor common-mode feedback. The analog blocks are hand-written SPICE subcircuits, the
@@ -147,22 +147,28 @@ on every Monte Carlo draw.
 
 `make calibrate` runs the whole circuit on transistors, with the extracted core and the logic in
 d_cosim, through its own calibration at tt_1v80_27c: the tone and threshold above, cal_start at 15 us
-and 1,456 us in all (about 11,600 cycles). The run of the present circuit ended at code 1 with
-neither flag, cal_done at 1,104.3 us after four windows, and a gain at 100 kHz of 11.49 dB at that
-code (`build/calibrate`, extracted core). For the same corner the model predicts code 3 for the
-nominal part (155 of its 200 draws end at code 3 and 45 at code 4), a calibrated peak of 11.86 to
-12.07 dB and no flag (model bench in the run named in the Results section of the README).
+and 1,456 us in all (about 11,600 cycles). The run ended at code 3 with neither flag, cal_done at
+1,104.3 us after four windows, and a gain at 100 kHz of 11.86 dB at that code (`make calibrate`,
+`build/calibrate`, extracted core, 218 minutes on one core). For the same corner the model predicts
+code 3 for the nominal part (155 of its 200 draws end at code 3 and 45 at code 4), a calibrated peak
+of 11.86 to 12.07 dB and no flag (model bench in the run named in the Results section of the README).
 
-The run ended two codes low because of its deck, not the circuit. Its time points lay 2.5 ns apart
-through the comparator strobe, so the latch went from precharge to a full decision inside one step
-and the solver landed in either state: a 70 us copy of the deck at code 2, with a 200 mV tone that
-grows through the threshold, decided 39 of 543 strobes wrong, some of them 150 mV from the
-threshold. With time-step breakpoints every 0.5 ns from 27.5 to 31 ns after each rising clock edge
-(the strobe rises at 28.7 ns) the same copy decided all 543 right, with the trip between 397.1 and
-407.1 mV of sampled output, and a copy with every step at most 0.25 ns made the same decision at
-every strobe that the logic reads (design notes, comparator decisions lost in 2.5 ns time steps). The calibration deck now carries
-these breakpoints. Its full run had not finished when this datasheet was written, and the item stays
-open in `signoff/pending`.
+| Window | Code | Largest sampled output | Strobes decided above | Result |
+|---|---|---|---|---|
+| 1 | 8 | 431.5 mV | 18 of 126 | bit 3 cleared |
+| 2 | 4 | 400.5 mV | 4 of 126 | bit 2 cleared |
+| 3 | 2 | 383.6 mV | 0 of 126 | bit 1 kept |
+| 4 | 3 | 391.6 mV | 0 of 126 | bit 0 kept |
+
+The counts leave out the two strobes of each window that the logic ignores. Over the four windows no
+strobe with the sampled output under 398.9 mV was decided above, and none over 400.6 mV was decided
+below.
+
+An earlier run of the same circuit ended at code 1 (11.49 dB). Its deck stepped 2.5 ns through the
+comparator strobe, so the latch went from precharge to a full decision inside one step and the solver
+landed in either state. The deck now places a time-step breakpoint every 0.5 ns from 27.5 to 31 ns
+after each rising clock edge, where the strobe rises at 28.7 ns (design notes, comparator decisions
+lost in 2.5 ns time steps).
 
 ## Typical curves
 
@@ -185,8 +191,6 @@ clock generator and comparator are schematics.
 
 ## Known limits
 
-- The whole-circuit calibration run with the corrected deck has not been completed; the one finished
-  run ended two codes low (11.49 dB at tt_1v80_27c) through the simulation's time steps.
 - The output common-mode error reaches -11.2 mV at ss with resistors and capacitors low and +10.2 mV
   at ff 1.98 V -40 C with them low, outside its +- 10 mV row (crossing corners, schematic OTAs with
   the extracted core). A replica reference that holds it draws 40 uA more, about 0.07 mW, which the

@@ -217,7 +217,7 @@ rising clock edge (the strobe rises at 28.7 ns) the same run decided all 543 str
 the trip between 397.1 and 407.1 mV of sampled output, and took 5.4 minutes against 5.5. A run with
 every step at most 0.25 ns (13 minutes) made the same decision at 542 of them; the other is the
 first strobe after cmp_en rises, which the logic does not read. The calibration deck carries these
-breakpoints.
+breakpoints, and its run ends at code 3 with 11.86 dB, the model's code.
 
 ## Model and agreement
 
@@ -269,4 +269,4 @@ does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_
 | ota_cm_crossing | 1, vbn from a 1/40 replica of the OTA half | doc/attempts/ota_cm_crossing-1.md | -79 to +21 mV over nine corners (extracted core, ota), not met |
 | ota_cm_crossing | 2, 1/20 replica | doc/attempts/ota_cm_crossing-2.md | -9.7 to +21.1 mV over nine corners, not met |
 | ota_cm_crossing | 3, 1/5.4 replica in the OTA's model bins | doc/attempts/ota_cm_crossing-3.md | +1.1 to +7.4 mV over nine corners, met, but 40 uA more and about 2.02 mW, not kept |
-| calibrate_transistors | 1, time-step breakpoints through the comparator strobe in the deck | doc/attempts/calibrate_transistors-1.md | 0 of 543 strobes wrong in a 70 us copy (39 before, extracted core, tt_1v80_27c); the full run not finished |
+| calibrate_transistors | 1, time-step breakpoints through the comparator strobe in the deck | doc/attempts/calibrate_transistors-1.md | code 3, no flag, 11.86 dB (extracted core, make calibrate, tt_1v80_27c; code 1 and 11.49 dB before), met |

@@ -45,6 +45,17 @@ below 397.1 mV.
 
 ## Run
 
-`make calibrate` on a clean clone of the commit that adds the breakpoints, on one core, with a CI
-run beside it for part of the time. It had not finished when this record was written, so no code or
-gain of the corrected deck is recorded yet.
+`make calibrate` on a clean clone of the commit that adds the breakpoints, on one core (218 minutes,
+with a CI run beside it for part of the time; extracted core, tt_1v80_27c):
+
+| Figure | Before | Attempt |
+|---|---|---|
+| Final code | 1 | 3 |
+| cal_low, cal_high | 0, 0 | 0, 0 |
+| cal_done | 1,104.3 us | 1,104.3 us |
+| Windows | 4 (codes 8, 4, 2, 1) | 4 (codes 8, 4, 2, 3) |
+| Gain at 100 kHz at the final code | 11.49 dB | 11.86 dB |
+
+The model predicts code 3 for the nominal part at this corner, with a calibrated peak of 11.86 to
+12.07 dB. Over the four windows no strobe with the sampled output under 398.9 mV was decided above,
+and none over 400.6 mV below. Result: met, kept.
