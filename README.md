@@ -29,8 +29,10 @@ Every figure below comes from one `make test` on a clean clone (`signoff run sig
 and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout, with
 capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
 junction areas and estimated wire loads. The Source column says which. Both configurations end at
-SIGNOFF PASS. `signoff/pending` holds one item outside CI: the output common mode at two crossing
-corners, which three recorded attempts left out of reach (`doc/crossings.md`). The whole-circuit
+SIGNOFF PASS. `signoff/pending` holds two items outside CI: the output common mode at two crossing
+corners, which three recorded attempts left out of reach (`doc/crossings.md`), and the OTA1 output
+common mode in the clocked whole circuit at tt_1v80_27c, +11.9 to +13.5 mV above vcm late in p1
+(datasheet, known limits), which the static ota bench does not show. The whole-circuit
 calibration run of `make calibrate`, outside CI, ends at code 3 with neither flag and 11.86 dB at
 tt_1v80_27c, the code that the model predicts (datasheet, calibration on transistors).
 
@@ -107,10 +109,10 @@ full rules, LVS and extraction, and its charge-transfer bench holds the array ra
 | Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
 | Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
 
-CI took 35 minutes on 8 cores in its last clean-clone run, one core of which was busy with a
-calibration run. The ring runs and the comparator's 30 mismatch samples come first, and the tone run
-(about 18 minutes) sets the time of the main configuration's rows (26 minutes). Its four planted
-faults take 9 minutes after it, and the core's own configuration 2 minutes.
+CI took 39 minutes on 8 cores in its last clean-clone run. The ring runs and the comparator's 30
+mismatch samples come first, and the tone run (about 18 minutes) sets the time of the main
+configuration's rows (29 minutes). Its four planted faults take 9 minutes after it, and the core's
+own configuration 2 minutes.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 

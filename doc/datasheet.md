@@ -191,6 +191,9 @@ clock generator and comparator are schematics.
 
 ## Known limits
 
+- In the clocked whole circuit at tt_1v80_27c the output common mode of integrator 1 sits +11.9 to
+  +13.5 mV above vcm late in p1 and +7.4 to +9.2 mV late in p2 (a 70 us copy of the calibration deck
+  at code 2, extracted core), over the +- 10 mV that the ota bench holds at static phases.
 - The output common-mode error reaches -11.2 mV at ss with resistors and capacitors low and +10.2 mV
   at ff 1.98 V -40 C with them low, outside its +- 10 mV row (crossing corners, schematic OTAs with
   the extracted core). A replica reference that holds it draws 40 uA more, about 0.07 mW, which the

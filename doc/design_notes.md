@@ -219,6 +219,12 @@ every step at most 0.25 ns (13 minutes) made the same decision at 542 of them; t
 first strobe after cmp_en rises, which the logic does not read. The calibration deck carries these
 breakpoints, and its run ends at code 3 with 11.86 dB, the model's code.
 
+**Output common mode higher when clocked.** The 70 us copy of the calibration deck (code 2, extracted
+core, tt_1v80_27c) puts the OTA1 output common mode +11.9 to +13.5 mV above vcm late in p1 and +7.4
+to +9.2 mV late in p2, at every output amplitude up to 600 mV, where the ota bench, with the phases
+held static, reads at most 9.44 mV over the three corners. The cause is not found yet; the item is
+open in `signoff/pending`.
+
 ## Model and agreement
 
 **Ringing left by the supply ramp.** The ring bench shows about 25 mV of ringing at f0 before its input

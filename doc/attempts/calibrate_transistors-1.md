@@ -18,13 +18,13 @@ The trial at code 2, output at most 384 mV, was decided above.
   decided every strobe of that window as the output stood against 400 mV.
 - Whole circuit: a copy of the calibration deck at a fixed code 2, cmp_en high from 2 us and a
   200 mV tone whose response grows through the threshold, ran 70 us (543 strobes). It decided 39
-  strobes wrong, in both directions and as far as 150 mV from the threshold (ERR at 550 mV, decided
-  below, and at 231 mV, decided above).
+  strobes wrong, in both directions and as far as 150 mV from the threshold (a strobe at 550 mV
+  decided below, one at 231 mV decided above).
 - The raw time points of that run lie 2.5 ns apart through the strobe: the latch goes from
   precharge to a full decision inside one step (at cycle 523, oa at 12 mV one point and back at
-  1.8 V the next, with the preamplifier outputs 565 mV apart). With Gear integration the same run
-  still changed a decision inside a 2.5 ns step; with trtol = 1 it stepped 1.2 ns across the strobe
-  edge. The comparator's own bench and the model's comparator samples step at most 25 ps.
+  1.8 V the next, with the preamplifier outputs 565 mV apart). Over cycles 519 to 528 of that run,
+  Gear integration still decided one of the ten strobes wrong, and trtol = 1 decided all ten right
+  but stepped 1.2 ns across the strobe edge. The comparator's own bench and the model's comparator samples step at most 25 ps.
 
 ## Change
 
