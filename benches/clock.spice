@@ -1,23 +1,20 @@
 pocband clock generator timing with the core, ota and comparator gate loads
 
-* switch gates of one ota, common-mode feedback and bias sampling
-.subckt ota_phase_load vdd vss p1 p1b p2 p2b node
+* switch gates of one ota's common-mode feedback, as in pocband_ota
+.subckt ota_phase_load vdd vss p1 p1b p2 p2b p1e p2e node
 xn1a node p1 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1b node p1 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1c node p1 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1d node p1 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2a node p2 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2b node p2 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2c node p2 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2d node p2 node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1a node p1b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1b node p1b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1c node p1b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1d node p1b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2a node p2b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2b node p2b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2c node p2b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2d node p2b node vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcm node p2b node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1a node p1e node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1b node p1e node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe2a node p2e node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe2b node p2e node vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ota_phase_load
 
 * comparator gates on p1, p2 and pc, as in pocband_comp
@@ -71,8 +68,8 @@ vt3 t3 0 {vdd}
 xclk vdd 0 clk cmp_en p1 p1b p2 p2b p1e p2e pc pocband_clkgen
 xcore vdd 0 inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3
 + pocband_core
-xota1 vdd 0 p1 p1b p2 p2b vcm ota_phase_load
-xota2 vdd 0 p1 p1b p2 p2b vcm ota_phase_load
+xota1 vdd 0 p1 p1b p2 p2b p1e p2e vcm ota_phase_load
+xota2 vdd 0 p1 p1b p2 p2b p1e p2e vcm ota_phase_load
 xcomp vdd 0 p1 p2 pc vcm comp_phase_load
 
 .control

@@ -30,8 +30,8 @@ rtrim vdd tcode 100
 xbias vddb 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
 xcore vdd 0 inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcms vcmi p1 p1b p2 p2b p1e p2e
 + tcode tcode tcode tcode pocband_core
-xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b pocband_ota wtail=95 wsink=42.5
-xota2 vddo2 0 a2p a2n lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b pocband_ota
+xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
+xota2 vddo2 0 a2p a2n lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
 
 * input source and output loads
 rinp inp vcm 1k
@@ -225,67 +225,68 @@ echo "x_ugf_hz int1 bare $f1_11 $f1_12 loaded $f1_21 $f1_22 int2 bare $f2_11 $f2
 echo "x_cm_ugf_hz int1 bare $fc1_11 $fc1_12 loaded $fc1_21 $fc1_22 int2 bare $fc2_11 $fc2_12 loaded $fc2_21 $fc2_22"
 
 * each phase at the worse of the two loads
-compose w values $pm1_11 $pm1_21
+* each value in parentheses, since compose reads '4 -2' as the difference 2
+compose w values ($pm1_11) ($pm1_21)
 let w = vecmin(w)
 echo "int1_pm_p1_deg = $&w"
-compose w values $pm1_12 $pm1_22
+compose w values ($pm1_12) ($pm1_22)
 let w = vecmin(w)
 echo "int1_pm_p2_deg = $&w"
-compose w values $pm2_11 $pm2_21
+compose w values ($pm2_11) ($pm2_21)
 let w = vecmin(w)
 echo "int2_pm_p1_deg = $&w"
-compose w values $pm2_12 $pm2_22
+compose w values ($pm2_12) ($pm2_22)
 let w = vecmin(w)
 echo "int2_pm_p2_deg = $&w"
-compose w values $cm1_11 $cm1_21
+compose w values ($cm1_11) ($cm1_21)
 let w = vecmin(w)
 echo "int1_cm_pm_p1_deg = $&w"
-compose w values $cm1_12 $cm1_22
+compose w values ($cm1_12) ($cm1_22)
 let w = vecmin(w)
 echo "int1_cm_pm_p2_deg = $&w"
-compose w values $cm2_11 $cm2_21
+compose w values ($cm2_11) ($cm2_21)
 let w = vecmin(w)
 echo "int2_cm_pm_p1_deg = $&w"
-compose w values $cm2_12 $cm2_22
+compose w values ($cm2_12) ($cm2_22)
 let w = vecmin(w)
 echo "int2_cm_pm_p2_deg = $&w"
 
 * each load at the worse of the two phases
-compose w values $pm1_11 $pm1_12
+compose w values ($pm1_11) ($pm1_12)
 let w = vecmin(w)
 echo "int1_pm_bare_deg = $&w"
-compose w values $pm1_21 $pm1_22
+compose w values ($pm1_21) ($pm1_22)
 let w = vecmin(w)
 echo "int1_pm_loaded_deg = $&w"
-compose w values $pm2_11 $pm2_12
+compose w values ($pm2_11) ($pm2_12)
 let w = vecmin(w)
 echo "int2_pm_bare_deg = $&w"
-compose w values $pm2_21 $pm2_22
+compose w values ($pm2_21) ($pm2_22)
 let w = vecmin(w)
 echo "int2_pm_loaded_deg = $&w"
 
 * worst over phases and loads
-compose w values $pm1_11 $pm1_12 $pm1_21 $pm1_22
+compose w values ($pm1_11) ($pm1_12) ($pm1_21) ($pm1_22)
 let w = vecmin(w)
 echo "int1_pm_deg = $&w"
-compose w values $pm2_11 $pm2_12 $pm2_21 $pm2_22
+compose w values ($pm2_11) ($pm2_12) ($pm2_21) ($pm2_22)
 let w = vecmin(w)
 echo "int2_pm_deg = $&w"
-compose w values $cm1_11 $cm1_12 $cm1_21 $cm1_22
+compose w values ($cm1_11) ($cm1_12) ($cm1_21) ($cm1_22)
 let w = vecmin(w)
 echo "int1_cm_pm_deg = $&w"
-compose w values $cm2_11 $cm2_12 $cm2_21 $cm2_22
+compose w values ($cm2_11) ($cm2_12) ($cm2_21) ($cm2_22)
 let w = vecmin(w)
 echo "int2_cm_pm_deg = $&w"
-compose w values $av1_11 $av1_12 $av1_21 $av1_22
+compose w values ($av1_11) ($av1_12) ($av1_21) ($av1_22)
 let w = vecmin(w)
 echo "int1_gain_db = $&w"
-compose w values $av2_11 $av2_12 $av2_21 $av2_22
+compose w values ($av2_11) ($av2_12) ($av2_21) ($av2_22)
 let w = vecmin(w)
 echo "int2_gain_db = $&w"
 
 * signed common-mode error of larger magnitude
-compose w values $ce1_11 $ce1_12 $ce1_21 $ce1_22
+compose w values ($ce1_11) ($ce1_12) ($ce1_21) ($ce1_22)
 let lo = vecmin(w)
 let hi = vecmax(w)
 let e = hi
@@ -293,7 +294,7 @@ if abs(lo) gt abs(hi)
   let e = lo
 end
 echo "int1_cm_err_mv = $&e"
-compose w values $ce2_11 $ce2_12 $ce2_21 $ce2_22
+compose w values ($ce2_11) ($ce2_12) ($ce2_21) ($ce2_22)
 let lo = vecmin(w)
 let hi = vecmax(w)
 let e = hi

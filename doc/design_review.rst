@@ -405,3 +405,69 @@ The reviewer found no fault in the start-up of the new bias (supply ramps of 10 
 three corners, and a DC solve from zero current), in the output common mode (within 2 mV of its
 value before the change), or in the loop phase margin of the integrating phase with the full load
 (107 to 114 deg).
+
+Review of the landed design
+---------------------------
+
+The landed design was read by a reviewer who had no part in it, from the specification, the plan,
+the results, the six netlists and the benches. Its case 37 is taken up here. Cases 35, 36 and 38 to
+40 are not yet mended and stand outside this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The output common mode of the clocked circuit is set by switch charge, which the ota bench
+       cannot see. The sink-side feedback switches near vbn are transmission gates whose pfet
+       halves stay off, so their nfet channel charge lands on cmfb against a 27 fF sampling
+       capacitor. The whole circuit at tt_1v80_27c read +11.9 to +13.5 mV late in p1.
+     - medium
+     - The sink-side switches are single nfets on the early phases, so they open before the
+       output side, and a dummy on cmfb takes up the half channels of the p2e switches. The rest
+       of the offset was the sinks' own, which the ota bench had read four times too large at its
+       cold corners. 4 % wider sinks centre it over the corners. The clocked reading at full swing
+       is -7.4 to +8.3 mV over the three corners and the seven crossings.
+     - ``cm`` bench, rows ``ota1_cm_clocked_p1``, ``ota1_cm_clocked_p2``, ``ota2_cm_clocked_p1``
+       and ``ota2_cm_clocked_p2``; ``doc/crossings.md``.
+
+Sixth round
+-----------
+
+The fix of case 37 changed the phasing of the common-mode feedback: the sink-side switches of its
+sampling capacitors moved from the main phases to the early phases (two new OTA ports, p1e and
+p2e), became single nfets, and gained a dummy on cmfb. The change, with the wider sinks, was read by
+a reviewer who had no part in it, from the specification, the plan and the changed netlists. The
+reviewer ran the project's cm and ota benches and copies of them with more nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The comment of the cmfb dummy gave about 2 mV for the lift of the output common mode
+       without it. At ff_1v98_85c the late-p1 reading of OTA1 is 5.56 mV with the dummy and
+       14.83 mV without it (13.15 mV mean), so the row rests on the dummy. A hand estimate of the
+       channel and overlap charge (about 1.9 fC against 196 fF of sense capacitance) agrees.
+     - low
+     - The comment gives about 9 mV at ff and says that the dummy must match the two p2e switches
+       in size and drawing. The design notes say the same for the drawn OTA.
+     - ``spice/pocband_ota.spice``; ``cm`` bench, row ``ota1_cm_clocked_p1``.
+
+The reviewer found no fault in the conduction of the sink-side nfets at ss_1v62_m40c (vbn at 0.78
+to 0.81 V, about 1 ns of time constant against 27 fF), in the timing (p1e and p2e never overlap,
+and the sink-side plate floats only in the intended intervals), in the charge on cmfb over a cycle
+(the dummy on p2b nets to zero, and its timing against the early phases only moves a glitch of about
+1 mV for the length of the lead), in start-up (within 10 mV by 3.6 us at ss_1v62_m40c, and back
+within 10 mV 4.4 us after both loops were kicked 0.8 V off), or in the load on the early phases
+(about 7 fF more on each). It did not run mismatch, the skewed process corners or an extracted OTA.

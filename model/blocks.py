@@ -521,8 +521,8 @@ rtrim vdd tcode 100
 xbias vddb 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
 xcore vdd 0 inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcms vcmi p1 p1b p2 p2b p1e p2e
 + 0 tcode 0 0 pocband_core
-xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b pocband_ota wtail=95 wsink=42.5
-xota2 vddo2 0 a2p a2n lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b pocband_ota
+xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
+xota2 vddo2 0 a2p a2n lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
 
 * input source and output loads
 rinp inp vcm 1k

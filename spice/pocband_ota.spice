@@ -1,4 +1,4 @@
-.subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b wtail=81 wsink=38
+.subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e wtail=81 wsink=39.5
 
 * tail, five instances within the 100 um bin of the kit's binned models
 xtaila tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74} $ 305 uA at tt for wtail = 81; l = 2 keeps the ratio to the bias diode over corners
@@ -19,8 +19,10 @@ xinnd fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=
 
 * folding sinks, all on the cmfb node
 * A part of the sinks fixed on vbn left the feedback too little range, so the output common mode
-* moved by 50 mV over corners. The whole sink now sits on cmfb and is sized for cmfb at vbn.
-xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58} $ tail/2 + cascode current at the density of the vbn diode
+* moved by 50 mV over corners. The whole sink now sits on cmfb. The feedback holds the output
+* common mode as far from vcm as cmfb sits from vbn, so the sink is sized to centre that offset
+* over the corners, not at one of them.
+xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58} $ tail/2 + cascode current 4 % above the density of the vbn diode
 xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
 
 * cascodes and top current sources
@@ -55,13 +57,19 @@ xtsn1n sn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xtsn1p sn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtsn2n sn p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtsn2p sn p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbp1n sb p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbp1p sb p1b vbn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbp2n sb p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbp2p sb p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbn1n sb2 p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbn1p sb2 p1b vbn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbn2n sb2 p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbn2p sb2 p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sink-side switches open on the early phases, before the output side, so the output-side
+* channel charge never reaches the sampled charge. they sit near vbn, where a pfet half would
+* stay off, so they are single nfets
+xtbp1n sb p1e vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the p2e switch, so both leave sb the same charge
+xtbp2n sb p2e cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtbn1n sb2 p1e vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtbn2n sb2 p2e cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dummy on cmfb, on while the p2e switches are off
+* it takes up the half channels that both p2e switches leave on cmfb, which would otherwise
+* lift the output common mode through p1 by about 9 mV at ff. it must match the two switches
+* in size and drawing, because the late-p1 common mode rests on that match
+xdcm cmfb p2b cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two halves of the 1 um switches
 
 .ends pocband_ota

@@ -63,3 +63,20 @@ def tone(gain=4.0, start=2e-6, cycles=1200, offset=0.0, source_amplitude=0.1, ri
     natural = -ringing * gain * source_amplitude * np.exp(-sigma * after) * np.sin(w0 * after + 0.3)
     output = (settled + natural) * envelope + offset
     return {"time": time, "clk": clock(time), "bp": output, "in": source}
+
+
+def common_modes(cycles=240, vcm=0.9, bp_p1=0.012, bp_p2=0.008, lp_p1=0.006, lp_p2=-0.002,
+                 amplitude=0.25):
+    """Output common modes at fixed offsets from vcm in each half of the clock cycle, with a tone on
+    the bandpass output."""
+    time = time_grid(cycles)
+    clk = clock(time)
+    high = clk > 0
+    return {
+        "time": time,
+        "clk": clk,
+        "bp": amplitude * np.sin(2 * np.pi * 100e3 * time),
+        "bpcm": vcm + np.where(high, bp_p1, bp_p2),
+        "lpcm": vcm + np.where(high, lp_p1, lp_p2),
+        "vcm": np.full_like(time, vcm),
+    }

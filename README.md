@@ -26,15 +26,15 @@ Q, and Cin sets the peak gain at Cin/Cs2.
 ## Results
 
 Every figure below comes from one `make test` on a clean clone (`signoff run signoff/pocband.toml`
-and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout, with
-capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
+and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout,
+with capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
 junction areas and estimated wire loads. The Source column says which. Both configurations end at
-SIGNOFF PASS. `signoff/pending` holds two items outside CI: the output common mode at two crossing
-corners, which three recorded attempts left out of reach (`doc/crossings.md`), and the OTA1 output
-common mode in the clocked whole circuit at tt_1v80_27c, +11.9 to +13.5 mV above vcm late in p1
-(datasheet, known limits), which the static ota bench does not show. The whole-circuit
-calibration run of `make calibrate`, outside CI, ends at code 3 with neither flag and 11.86 dB at
-tt_1v80_27c, the code that the model predicts (datasheet, calibration on transistors).
+SIGNOFF PASS, and `signoff/pending` is empty. The output common modes hold within +- 10 mV of vcm at
+the three corners and at the seven crossing corners of `doc/crossings.md`, at static phases and in
+the clocked whole circuit at full swing. The whole-circuit calibration run of `make calibrate`,
+outside CI and made before the common-mode feedback's switches moved to the early phases, ends at
+code 3 with neither flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet,
+calibration on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
@@ -64,7 +64,8 @@ Rows of the project, which gate CI like the rows above:
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
 | f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.02 | 100.03 | extracted core |
-| OTA1, OTA2 output common mode against vcm | within +- 10 mV | 4.0, 4.3 | -8.1, -6.8 | 9.4, 9.6 | extracted core |
+| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.40, -0.10 | -5.01, -4.66 | 3.94, 4.84 | extracted core |
+| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 0.86, 1.07 / 0.64, 1.04 | -5.86, -5.42 / -5.53, -5.17 | 5.56, 4.60 / 3.89, 3.34 | extracted core |
 | OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 59.9, 59.4 | 50.6, 50.3 | extracted core |
 | Clock non-overlap | 2 to 5 ns | 2.97 | 4.26 | 2.34 | extracted core |
 | Early-phase lead, earlier and later half | 1 to 2 ns | 1.43, 1.49 | 1.53, 1.59 | 1.36, 1.41 | extracted core |
@@ -175,7 +176,7 @@ benches through ngspice's d_cosim with Icarus.
 | Block | Contents | Ports |
 |---|---|---|
 | pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 7.5 uA divider for the common-mode reference vcm and a 24 uA divider for the switch levels vcms and vcmi, MIM decoupling | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
-| pocband_ota | folded cascode, pfet_01v8_lvt input pair, folding sinks on the switched-capacitor common-mode feedback against vcm; parameters wtail (81 um, OTA1 95 um) and wsink (38 um, OTA1 42.5 um) | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b |
+| pocband_ota | folded cascode, pfet_01v8_lvt input pair, folding sinks on the switched-capacitor common-mode feedback against vcm, whose sink-side switches open on the early phases; parameters wtail (81 um, OTA1 95 um) and wsink (39.5 um, OTA1 44.2 um) | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e |
 | pocband_clkgen | non-overlapping phases (p1 while clk is high), early phases, comparator strobe in the second half of p1 gated by cmp_en | vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc |
 | pocband_comp | auto-zeroed four-input preamplifier, StrongARM latch and SR latch, each input coupled through a 102 fF MIM; preamplifier and reference powered down and output low while en is low | vdd vss inp inn refp refn vcm p1 p2 pc en out |
 | pocband_core | both integrators' capacitor arrays, their switches, the input trim and 0.2 pF on each lowpass output for the hold-phase margin of OTA2; drawn by `layout/pocband_core.tcl` | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
@@ -203,6 +204,7 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 624 cycles; `tools/tone_read.py` takes the phasor of every tone period from the held samples and extrapolates their approach to the steady-state gain | gain_db, power_mw |
 | ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2 (margins are the lowest of the phases and loads) |
 | swing | the ota bench with each output held 0.3 V from vcm; its rows run at 1.62 V | int1_gain_db, int2_gain_db and the other ota figures |
+| cm | whole circuit at code 15 with the comparator strobing, a tone that reaches the settled full swing (513 mV peak differential at tt) after 115 cycles at four times 100 mV; both output common modes against vcm over the last 64 cycles by `tools/cm_read.py` | bp_cm_p1_mv, bp_cm_p2_mv, lp_cm_p1_mv, lp_cm_p2_mv (the reading farthest from vcm), swing_mv |
 | settle | each integrator with core, clock generator and OTAs at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
 | switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |
 | trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |

@@ -10,9 +10,12 @@ their schematics:
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 --out build/sim/crossings/BENCH_CORNER
 
-The ota, settle and bias tables were run after the OTA bias was changed for the gain at full swing
-(vbpc from one lvt diode, wider cascodes). The other tables were run from the state before it, after
-the clock generator was mended (below), because their benches hold none of the changed devices.
+The ota and cm tables were run after the common-mode feedback's sink-side switches moved to the
+early phases and the folding sinks were widened by 4 %, with the ota bench reading its common-mode
+error correctly (design notes, Common-mode error read four times too large). The clock, settle and
+bias tables were run after the same change, whose switches load the phases and whose OTAs load the
+bias. The switch, trim and comp tables come from an earlier state, after the clock generator was
+mended (below), because their benches hold none of the devices changed since.
 
 | Corner | Process | Supply | Temperature | res, cap |
 |---|---|---|---|---|
@@ -20,9 +23,10 @@ the clock generator was mended (below), because their benches hold none of the c
 | ff_1v62_85c | ff | 1.62 V | 85 C | low |
 | ss_1v62_m40c_rclow | ss | 1.62 V | -40 C | low |
 | ff_1v98_85c_rchigh | ff | 1.98 V | 85 C | high |
-| fs_1v62_m40c_rclow | fs | 1.62 V | -40 C | low (clock only) |
-| sf_1v62_85c_rchigh | sf | 1.62 V | 85 C | high (clock only) |
-| ff_1v98_m40c_rclow | ff | 1.98 V | -40 C | low (clock and ota) |
+| fs_1v62_m40c_rclow | fs | 1.62 V | -40 C | low (clock, ota and cm) |
+| sf_1v62_85c_rchigh | sf | 1.62 V | 85 C | high (clock, ota and cm) |
+| ff_1v98_m40c_rclow | ff | 1.98 V | -40 C | low (clock, ota and cm) |
+| fs_1v62_85c_rchigh | fs | 1.62 V | 85 C | high (ota, swing and cm) |
 
 ## Results
 
@@ -33,25 +37,54 @@ Each value comes from `build/sim/crossings/BENCH_CORNER`. Misses are in bold. Th
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | ff_1v98_m40c_rclow |
 |---|---|---|---|---|---|---|
-| int1_gain_db | at least 50 dB | 61.1 | 57.1 | 61.5 | 59.8 | 62.3 |
-| int2_gain_db | at least 50 dB | 60.6 | 56.8 | 61.0 | 59.5 | 62.0 |
-| int1_pm_deg | at least 60 deg | 62.7 | 67.6 | 61.7 | 66.8 | 63.7 |
-| int2_pm_deg | at least 60 deg | 68.7 | 71.2 | 67.0 | 71.3 | 68.3 |
-| int1_cm_pm_deg | at least 60 deg | 89.9 | 93.1 | 92.8 | 90.3 | 93.9 |
-| int2_cm_pm_deg | at least 60 deg | 84.8 | 90.3 | 87.2 | 88.2 | 91.1 |
-| int1_cm_err_mv | within +- 10 mV | -8.13 | 3.49 | **-11.16** | 9.75 | 9.90 |
-| int2_cm_err_mv | within +- 10 mV | -6.85 | 3.69 | **-10.05** | 9.96 | **10.21** |
+| int1_gain_db | at least 50 dB | 61.2 | 57.1 | 61.5 | 59.9 | 62.4 |
+| int2_gain_db | at least 50 dB | 60.7 | 56.9 | 61.0 | 59.6 | 62.0 |
+| int1_pm_deg | at least 60 deg | 62.6 | 67.5 | 61.6 | 66.7 | 63.6 |
+| int2_pm_deg | at least 60 deg | 68.6 | 71.1 | 66.9 | 71.2 | 68.2 |
+| int1_cm_pm_deg | at least 60 deg | 90.0 | 93.2 | 92.9 | 90.3 | 94.0 |
+| int2_cm_pm_deg | at least 60 deg | 84.8 | 90.3 | 87.0 | 88.2 | 91.2 |
+| int1_cm_err_mv | within +- 10 mV | -5.01 | -2.22 | -6.14 | 4.39 | 5.85 |
+| int2_cm_err_mv | within +- 10 mV | -4.66 | -1.96 | -5.83 | 4.66 | 6.20 |
+
+At the skewed corners the common-mode error is -4.73 and -4.25 mV (fs_1v62_m40c_rclow), 0.10 and
+-1.06 mV (sf_1v62_85c_rchigh) and -6.06 and -5.68 mV (fs_1v62_85c_rchigh), and the lowest phase
+margin there is 64.3 deg. At tt_1v80_27c and ff_1v98_85c the error is -0.40 and -0.10 mV and 3.94
+and 4.84 mV (`build/sim/new/ota_CORNER`).
 
 The OTA gain with each output 0.3 V from vcm is in the `swing` bench, whose rows run at ss_1v62_m40c
-and at ff_1v98_85c with the supply at 1.62 V: 59.9 and 59.4 dB, and 50.6 and 50.3 dB
-(`build/sim/swing_ss`, `build/sim/swing_ff`).
+and at ff_1v98_85c with the supply at 1.62 V: 60.0 and 59.5 dB, and 50.5 and 50.2 dB
+(`build/sim/new/swing_ss_1v62_m40c`, `build/sim/new/swing_ff_1v98_85c`).
+
+### cm
+
+The whole circuit at code 15 with the comparator strobing and a settled tone of 510 to 515 mV peak
+differential at the bandpass output. Each figure is the reading farthest from vcm over the last 64
+cycles.
+
+| Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | ff_1v98_m40c_rclow |
+|---|---|---|---|---|---|---|
+| bp_cm_p1_mv | within +- 10 mV | -5.86 | -2.09 | -6.48 | 8.32 | 3.52 |
+| bp_cm_p2_mv | within +- 10 mV | -5.53 | -1.46 | -6.12 | 6.09 | 3.28 |
+| lp_cm_p1_mv | within +- 10 mV | -5.42 | -2.02 | -6.08 | 7.59 | 3.78 |
+| lp_cm_p2_mv | within +- 10 mV | -5.17 | -1.18 | -5.80 | 5.90 | 3.59 |
+
+| Figure | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | fs_1v62_85c_rchigh |
+|---|---|---|---|
+| bp_cm_p1_mv | -4.61 | 2.52 | -7.43 |
+| bp_cm_p2_mv | -4.41 | 1.24 | -6.35 |
+| lp_cm_p1_mv | -4.18 | 2.18 | -7.21 |
+| lp_cm_p2_mv | -3.89 | 1.50 | -5.95 |
+
+The ss_1v62_m40c column is `build/sim/new/cm_ss_1v62_m40c`, the others `build/sim/crossings/cm_CORNER`.
+With res and cap high at ff, 1.98 V, 85 C the clocked reading lies 3.9 mV above the static one, the
+most of any corner, against 1.6 mV at ff_1v98_85c.
 
 ### settle
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| int1_ns | at most 50 ns | 44.5 | 27.1 | 29.8 | 33.1 |
-| int2_ns | at most 50 ns | 43.9 | 25.5 | 29.1 | 31.4 |
+| int1_ns | at most 50 ns | 44.4 | 27.0 | 29.7 | 33.0 |
+| int2_ns | at most 50 ns | 43.7 | 25.3 | 28.9 | 31.2 |
 
 The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. The
 project's 45 ns margin rows (stretch) hold at ss_1v62_m40c.
@@ -78,15 +111,17 @@ project's 45 ns margin rows (stretch) hold at ss_1v62_m40c.
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| clk_nonoverlap_ns | 2 to 5 ns | 4.26 | 2.70 | 3.40 | 3.10 |
-| clk_early_lead_ns | 1 to 2 ns | 1.39 | 1.21 | 1.07 | 1.62 |
-| clk_early_lead_max_ns | 1 to 2 ns | 1.58 | 1.39 | 1.26 | 1.77 |
-| clk_phase_ns | at least 55 ns | 57.6 | 59.4 | 58.4 | 59.1 |
-| clk_strobe_rise_ns | | 29.7 | 19.0 | 22.2 | 26.0 |
+| clk_nonoverlap_ns | 2 to 5 ns | 4.26 | 2.70 | 3.40 | 3.13 |
+| clk_early_lead_ns | 1 to 2 ns | 1.53 | 1.32 | 1.20 | 1.73 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.58 | 1.38 | 1.26 | 1.78 |
+| clk_phase_ns | at least 55 ns | 57.5 | 59.4 | 58.4 | 59.1 |
+| clk_strobe_rise_ns | | 29.8 | 19.1 | 22.2 | 26.0 |
 
-At the other sign-off corners the same clock generator gives a non-overlap of 2.94 and 2.33 ns, a
-lead of 1.29 to 1.48 and 1.26 to 1.41 ns and a shorter phase of 59.2 and 59.9 ns (tt_1v80_27c and
-ff_1v98_85c, `build/sim/clock_tt_1v80_27c` and `build/sim/clock_ff_1v98_85c`).
+At the other sign-off corners the same clock generator gives a non-overlap of 2.97 and 2.34 ns, a
+lead of 1.42 to 1.49 and 1.36 to 1.40 ns and a shorter phase of 59.2 and 59.9 ns (tt_1v80_27c and
+ff_1v98_85c, `build/sim/new/clock_tt_1v80_27c` and `build/sim/new/clock_ff_1v98_85c`). These runs
+load the phases with the common-mode feedback's switches as they now stand, two nfet gates on each
+early phase and a dummy on p2b for each OTA (ss_1v62_m40c in `build/sim/new/clock_ss_1v62_m40c`).
 
 ### clock at skewed corners
 
@@ -95,13 +130,13 @@ against the passives, and fast transistors cold at 1.98 V, where the non-overlap
 
 | Figure | Limit | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | ff_1v98_m40c_rclow |
 |---|---|---|---|---|
-| clk_nonoverlap_ns | 2 to 5 ns | 3.17 | 3.50 | 2.14 |
-| clk_early_lead_ns | 1 to 2 ns | 1.06 | 1.79 | 1.26 |
-| clk_early_lead_max_ns | 1 to 2 ns | 1.12 | 1.88 | 1.29 |
+| clk_nonoverlap_ns | 2 to 5 ns | 3.16 | 3.49 | 2.14 |
+| clk_early_lead_ns | 1 to 2 ns | 1.06 | 1.78 | 1.25 |
+| clk_early_lead_max_ns | 1 to 2 ns | 1.11 | 1.87 | 1.29 |
 
-These are the runs of `doc/attempts/clock_lead_skew-2.md`, with the p1b and p2b pull-ups at 12 um and
-the lead resistors at 25 um. With the former 16 um pull-ups and 24 um resistors the earlier half led
-by only 0.94 ns at fs_1v62_m40c_rclow.
+The p1b and p2b pull-ups are 12 um and the lead resistors 25 um (`doc/attempts/clock_lead_skew-2.md`).
+With the former 16 um pull-ups and 24 um resistors the earlier half led by only 0.94 ns at
+fs_1v62_m40c_rclow.
 
 ### comp
 
@@ -123,8 +158,8 @@ Without mismatch the trip point is zero within the 31 uV step of the search.
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
 | start_1us_us | at most 10 us | 0.95 | 0.94 | 0.96 | 0.93 |
-| start_1ms_us | at most 1010 us | 953.2 | 935.2 | 955.4 | 920.9 |
-| ibias_ua | | 9.59 | 21.93 | 12.87 | 18.59 |
+| start_1ms_us | at most 1010 us | 952.7 | 935.0 | 954.2 | 921.1 |
+| ibias_ua | | 9.59 | 21.93 | 12.88 | 18.59 |
 
 The start times are measured from the start of the supply ramp, so the bias follows the supply and
 settles before the ramp ends. With the start-up device removed (a temporary copy, not the product)
@@ -173,19 +208,15 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
   p1 and p2, and the lead resistors 25 um. The lead then spans 1.06 to 1.88 ns over the sign-off
   corners and the six crossings (`doc/attempts/clock_lead_skew-2.md`). An earlier attempt that looked
   to raise the power had only moved the clock edges against the tone bench's output grid.
-- Output common mode. The error reaches -11.2 mV at ss_1v62_m40c_rclow and +10.2 mV at
-  ff_1v98_m40c_rclow, outside the +- 10 mV rows, and +9.96 mV at ff_1v98_85c_rchigh. It follows the
-  ratio of the folding sinks to the tail and top sources, which moves with the transistor corner and
-  the bias resistor together. Before the OTA bias change of `doc/attempts/ota_swing-3.md` it reached
-  -13.8, +10.6 and +10.4 mV at the same corners. It is
-  left open in `signoff/pending`. The comparator rows test 10 mV of common-mode difference. At
-  15 mV the same bench gives a trip error within 1.3 mV at both of these corners (a temporary copy of
-  the bench, not part of the project), so the larger difference costs little trip error but is not
-  covered by a row.
+- Output common mode (mended). The error was read as -11.2 mV at ss_1v62_m40c_rclow, where the bench
+  summed four readings of -2.79 mV, and was +10.2 mV at ff_1v98_m40c_rclow and +9.96 mV at
+  ff_1v98_85c_rchigh. Read correctly, every corner lay between -2.8 and +10.2 mV, because the sinks
+  were sized for zero at one corner. With the sinks 4 % wider the static error spans -6.1 to
+  +6.2 mV, and the clocked whole circuit at full swing -7.4 to +8.3 mV (cm bench).
 - Largest trim step. It is 11.3 fF at ss_1v62_m40c and 11.4 fF at ff_1v98_85c_rchigh (cap high),
   over the project's 10 fF stretch target. It gates nothing, and the search needs only positive
   steps (row `trim_step_positive`).
-- Phase margin target. Integrator 1's phase margin is 62.7 deg at ss_1v62_m40c and 61.7 deg at
+- Phase margin target. Integrator 1's phase margin is 62.6 deg at ss_1v62_m40c and 61.6 deg at
   ss_1v62_m40c_rclow, above the 60 deg rows but under the 70 deg design target (stretch), because
   the cascodes widened for the gain at full swing load the fold node. Settling still holds with 10 %
-  margin (44.5 and 43.9 ns at ss_1v62_m40c).
+  margin (44.4 and 43.7 ns at ss_1v62_m40c).

@@ -98,7 +98,8 @@ OpenROAD flow.
 | OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 68.7 | 69.4 | 70.2 | at least 60 | deg | extracted |
 | OTA1 common-mode phase margin | | 89.9 | 91.0 | 92.2 | at least 60 | deg | extracted |
 | OTA2 common-mode phase margin | | 84.8 | 88.4 | 89.9 | at least 60 | deg | extracted |
-| Output common mode against vcm | OTA1 and OTA2 | -8.1 | 4.0 | 9.6 | +- 10 | mV | extracted |
+| Output common mode against vcm, static phases | OTA1, OTA2 | -5.01, -4.66 | -0.40, -0.10 | 3.94, 4.84 | +- 10 | mV | extracted |
+| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -5.86, -5.42 | 0.86, 1.07 | 5.56, 4.60 | +- 10 | mV | extracted |
 | Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -3.23 | | 3.07 | +- 9 | mV | schematic |
 | Smallest step between codes | | 7.40 | 8.58 | 9.95 | | fF | extracted |
 | Largest step between codes | | 8.05 | 9.60 | 11.29 | | fF | extracted |
@@ -146,12 +147,18 @@ on every Monte Carlo draw.
 ### Calibration on transistors
 
 `make calibrate` runs the whole circuit on transistors, with the extracted core and the logic in
-d_cosim, through its own calibration at tt_1v80_27c: the tone and threshold above, cal_start at 15 us
-and 1,456 us in all (about 11,600 cycles). The run ended at code 3 with neither flag, cal_done at
+d_cosim, through its own calibration at tt_1v80_27c: the tone and threshold above, cal_start at 15
+us and 1,456 us in all (about 11,600 cycles). The run ended at code 3 with neither flag, cal_done at
 1,104.3 us after four windows, and a gain at 100 kHz of 11.86 dB at that code (`make calibrate`,
 `build/calibrate`, extracted core, 218 minutes on one core). For the same corner the model predicts
 code 3 for the nominal part (155 of its 200 draws end at code 3 and 45 at code 4), a calibrated peak
-of 11.86 to 12.07 dB and no flag (model bench in the run named in the Results section of the README).
+of 11.86 to 12.07 dB and no flag (model bench in the run named in the Results section of the
+README). The run was made before the common-mode feedback's sink-side switches moved to the early
+phases and the sinks were widened. That change moved the tone bench's gain at code 2 by less than
+0.01 dB (11.68 dB before, 11.684 dB after) and the output common mode at this corner from about +13
+mV to within 1.1 mV of vcm, which at about 0.02 mV of trip error per mV of common-mode difference
+(comp bench, tt_1v80_27c) moves the comparator's decisions by well under 1 mV. The run has not been
+repeated since.
 
 | Window | Code | Largest sampled output | Strobes decided above | Result |
 |---|---|---|---|---|
@@ -191,13 +198,6 @@ clock generator and comparator are schematics.
 
 ## Known limits
 
-- In the clocked whole circuit at tt_1v80_27c the output common mode of integrator 1 sits +11.9 to
-  +13.5 mV above vcm late in p1 and +7.4 to +9.2 mV late in p2 (a 70 us copy of the calibration deck
-  at code 2, extracted core), over the +- 10 mV that the ota bench holds at static phases.
-- The output common-mode error reaches -11.2 mV at ss with resistors and capacitors low and +10.2 mV
-  at ff 1.98 V -40 C with them low, outside its +- 10 mV row (crossing corners, schematic OTAs with
-  the extracted core). A replica reference that holds it draws 40 uA more, about 0.07 mW, which the
-  2.0 mW power row does not leave.
 - The phase margin of integrator 1 is 62.7 deg at ss_1v62_m40c, above the 60 deg row and under the
   70 deg design target, because the cascodes are sized for the gain at 0.3 V a side.
 - Cs2 sits about 140 um from the centroid of C1, so Q is exposed to a gradient across the core.

@@ -219,11 +219,42 @@ every step at most 0.25 ns (13 minutes) made the same decision at 542 of them; t
 first strobe after cmp_en rises, which the logic does not read. The calibration deck carries these
 breakpoints, and its run ends at code 3 with 11.86 dB, the model's code.
 
-**Output common mode higher when clocked.** The 70 us copy of the calibration deck (code 2, extracted
-core, tt_1v80_27c) puts the OTA1 output common mode +11.9 to +13.5 mV above vcm late in p1 and +7.4
-to +9.2 mV late in p2, at every output amplitude up to 600 mV, where the ota bench, with the phases
-held static, reads at most 9.44 mV over the three corners. The cause is not found yet; the item is
-open in `signoff/pending`.
+**Output common mode higher when clocked.** The 70 us copy of the calibration deck (code 2,
+extracted core, tt_1v80_27c) put the OTA1 output common mode +11.9 to +13.5 mV above vcm late in p1
+and +7.4 to +9.2 mV late in p2, where the ota bench, with the phases held static, read at most 9.44
+mV over the three corners. The cm bench, which holds the whole circuit at code 15 with the
+comparator strobing and the output at its full swing of 513 mV peak differential, read +13.9 mV late
+in p1 at tt_1v80_27c with the former feedback switches (a copy of the cm bench that also saved vbn
+and cmfb, `build/sim/cmx_tt`). The offset of the output common mode from vcm ought to equal that of
+cmfb from vbn, since the feedback capacitors carry vcm - vbn from p1 into p2. It exceeded it by +9.1
+mV late in p1 at tt_1v80_27c, +7.3 mV at ss_1v62_m40c and -7.0 mV at ff_1v98_85c, and by 3.7 mV at
+tt_1v80_27c with the 34 mV output of the ring bench, so most of the difference grew with the swing.
+Two causes were found. The sink-side switches sat near vbn, where their pfet halves stay off, and
+turned off later than the output-side switches, whose nfets see less gate drive at 0.9 V. The
+output-side channel charge, which depends on the output voltage, therefore reached the sampled
+charge before the sink side opened. The p2 switches also left half of their channel on cmfb, which
+the loop answers through p1 by lifting the output common mode, by about 2 mV at tt_1v80_27c and 9 mV
+at ff_1v98_85c. The sink-side switches are now single nfets on the early phases, so they open first,
+and a dummy on cmfb takes up the half channels. In a copy of the project the difference then fell
+under 1 mV at the three corners (cm bench), and the output common mode followed cmfb - vbn, which is
+the static offset of the sinks. Without the dummy the late-p1 reading at ff_1v98_85c is 14.8 mV (a
+reviewer's copy of the cm bench), so the drawn OTA must match the dummy to the two p2e switches.
+
+**Common-mode error read four times too large.** The ota and swing benches took the signed worst of
+four readings with `compose w values $a $b $c $d`. compose evaluates its list as one expression, so
+a negative value after the first was subtracted: four readings of -2.03 mV at ss_1v62_m40c printed
+-8.13 mV, and four of -2.79 mV at ss_1v62_m40c_rclow printed -11.16 mV. Positive readings, the gains
+and the phase margins came out right. Each value now stands in parentheses. The three recorded
+attempts at the output common mode over the crossings judged their cold corners with this reading.
+
+**Sink width centred over the corners.** Read correctly, the static offset of the output common mode
+ran from -2.8 mV (ss_1v62_m40c_rclow) to +10.2 mV (ff_1v98_m40c_rclow) over the ten corners of
+sign-off and `benches/crossings.toml`, all on one side because the sinks had been sized for zero at
+one corner. 2, 3 and 4 % wider sinks moved the whole spread down by about 1 mV a percent, and at 4 %
+(OTA1 44.2 um, OTA2 39.5 um) it runs from -6.1 to +6.2 mV (ota bench). Integrator 1 then settles in
+44.4 ns at ss_1v62_m40c, 0.1 ns faster, and the gain at 0.3 V a side at ff, 1.62 V, 85 C falls by
+0.1 dB to 50.5 and 50.2 dB. The cm bench reads -7.4 to +8.3 mV over the same ten corners, both OTAs,
+late in p1 and late in p2 (`doc/crossings.md`).
 
 ## Model and agreement
 

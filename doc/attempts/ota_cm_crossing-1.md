@@ -59,3 +59,10 @@ threshold and mobility move over temperature and process unlike those of the 20 
 devices. Once trimmed at tt_1v80_27c, the replica's sink gate is about 80 mV too high when cold and
 20 mV too low when hot. The change was not carried into the netlists, and neither the settle nor the
 tone bench was run.
+
+## Correction
+
+The ota bench of this record summed its per-state readings whenever they were negative (compose read
+'-2.79 -2.79 -2.79 -2.79' as one difference), so each negative figure above is the sum of four
+readings, about four times the real error. The positive figures are right. The item was closed
+afterwards by a 4 % wider sink with the bench read correctly (`doc/crossings.md`, ota and cm).

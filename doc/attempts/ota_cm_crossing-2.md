@@ -56,3 +56,10 @@ A replica sink of the OTA's own width would need about 20 times the current. The
 raise the power of the tone bench at tt_1v80_27c by about 19 uW, from 1.96 to about 1.98 mW, above
 the 1.97 mW to which OTA and bias changes are held to keep margin under the 2.0 mW power row. The change was not carried into the netlists, and neither the settle nor the tone bench was
 run.
+
+## Correction
+
+The ota bench of this record summed its per-state readings whenever they were negative (compose read
+'-2.79 -2.79 -2.79 -2.79' as one difference), so each negative figure above is the sum of four
+readings, about four times the real error. The positive figures are right. The item was closed
+afterwards by a 4 % wider sink with the bench read correctly (`doc/crossings.md`, ota and cm).

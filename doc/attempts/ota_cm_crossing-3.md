@@ -64,3 +64,10 @@ the bias. The change was not carried into the netlists, and the item stays open.
 The tone bench of this run read its power from the 2.5 ns output grid, which aliased the clock
 generator's edge spikes (`doc/attempts/clock_lead_skew-2.md`). The replica's 40 uA are steady, so
 the power read without that error is about 1.95 mW plus 0.072 mW, still over the 2.0 mW row.
+
+## Correction
+
+The ota bench of this record summed its per-state readings whenever they were negative (compose read
+'-2.79 -2.79 -2.79 -2.79' as one difference), so each negative figure above is the sum of four
+readings, about four times the real error. The positive figures are right. The item was closed
+afterwards by a 4 % wider sink with the bench read correctly (`doc/crossings.md`, ota and cm).
