@@ -39,21 +39,21 @@ calibration on transistors).
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
 | f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.02 | 100.03 | extracted core |
-| Q, from the ring | | 15.46 | 15.39 | 15.42 | extracted core |
-| Start-up | at most 10 us | 4.44 | 4.69 | 4.19 | extracted core |
-| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 44.5 | | extracted core |
-| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.9 | | extracted core |
-| OTA1 DC gain | at least 50 dB | 61.1 | 61.1 | 59.5 | extracted core |
-| OTA2 DC gain | at least 50 dB | 60.8 | 60.6 | 59.2 | extracted core |
-| OTA1 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 64.6 | 62.7 | 66.5 | extracted core |
-| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.4 | 68.7 | 70.2 | extracted core |
-| OTA1 common-mode phase margin | at least 60 deg | 91.0 | 89.9 | 92.2 | extracted core |
-| OTA2 common-mode phase margin | at least 60 deg | 88.4 | 84.8 | 89.9 | extracted core |
+| Q, from the ring | | 15.47 | 15.41 | 15.42 | extracted core |
+| Start-up | at most 10 us | 4.56 | 4.81 | 4.31 | extracted core |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 44.4 | | extracted core |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.7 | | extracted core |
+| OTA1 DC gain | at least 50 dB | 61.1 | 61.2 | 59.5 | extracted core |
+| OTA2 DC gain | at least 50 dB | 60.8 | 60.7 | 59.3 | extracted core |
+| OTA1 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 64.5 | 62.6 | 66.4 | extracted core |
+| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.3 | 68.6 | 70.1 | extracted core |
+| OTA1 common-mode phase margin | at least 60 deg | 91.1 | 90.0 | 92.2 | extracted core |
+| OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.8 | 89.8 | extracted core |
 | Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -3.23 to 3.07 | | | schematic |
 | Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.68 | | | extracted core |
 | Power while filtering | at most 2.0 mW | 1.944 | | | extracted core |
 | Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws | at least 99 % | 100 | 100 | 100 | model |
-| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.013 | | | extracted core and model |
+| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.012 | | | extracted core and model |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Worst setup and hold slack after routing, slow and fast libraries, 5 % derate | at least 0 ns | 97.22, 0.092 | | | OpenROAD flow |
 | Routing and antenna violations | 0 | 0 | | | OpenROAD flow |
@@ -66,12 +66,12 @@ Rows of the project, which gate CI like the rows above:
 | f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.02 | 100.03 | extracted core |
 | OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.40, -0.10 | -5.01, -4.66 | 3.94, 4.84 | extracted core |
 | OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 0.86, 1.07 / 0.64, 1.04 | -5.86, -5.42 / -5.53, -5.17 | 5.56, 4.60 / 3.89, 3.34 | extracted core |
-| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 59.9, 59.4 | 50.6, 50.3 | extracted core |
+| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.0, 59.5 | 50.5, 50.2 | extracted core |
 | Clock non-overlap | 2 to 5 ns | 2.97 | 4.26 | 2.34 | extracted core |
-| Early-phase lead, earlier and later half | 1 to 2 ns | 1.43, 1.49 | 1.53, 1.59 | 1.36, 1.41 | extracted core |
+| Early-phase lead, earlier and later half | 1 to 2 ns | 1.42, 1.49 | 1.53, 1.58 | 1.36, 1.40 | extracted core |
 | Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.13 / -0.19 | 0.69 / -0.72 | -0.91 / 0.81 | schematic |
 | Comparator trip error at the third strobe after en rises | within +- 9 mV | 0.00 | 0.00 | 0.00 | schematic |
-| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 937.9 | 0.95, 953.2 | 0.93, 924.7 | extracted core |
+| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 937.2 | 0.95, 952.7 | 0.92, 925.1 | extracted core |
 | Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.49 to 8.64 | | | extracted core |
 | Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.05 | 100.08 | model |
 | Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.69 | | | model |
@@ -80,24 +80,24 @@ Goals of the project, which also gate CI, hold the model to the transistors:
 
 | Goal | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| Model f0 against ring f0 | at most 0.3 % | 0.045 | 0.032 | 0.054 |
-| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.008 | | |
+| Model f0 against ring f0 | at most 0.3 % | 0.043 | 0.035 | 0.053 |
+| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.005 | | |
 
 Design targets (stretch rows, printed, gating nothing), all with the extracted core:
 
 | Check | Target | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| OTA1, OTA2 phase margin at ss | at least 70 deg | | 62.7, 68.7 (both missed) | |
+| OTA1, OTA2 phase margin at ss | at least 70 deg | | 62.6, 68.6 (both missed) | |
 | Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.52, 2.13 | 0.30, 1.01, 0.40 |
 | Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.60 | 9.95, 11.29 (missed) | 7.40, 8.05 |
 | Shorter phase | at least 55 ns | 59.2 | 57.5 | 59.9 |
-| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 44.5, 43.9 | |
+| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 44.4, 43.7 | |
 
 The ff column of the switch row and of the gain at 0.3 V a side is at 1.62 V. The phase-margin
 target, which the settling budget assumed, is missed because the cascodes are sized for the gain at
 full swing, and both integrators still settle with 11 % and 12 % margin. The power row leaves
 0.056 mW. The largest trim step misses its target at the high cap corner, and the search needs only
-positive steps. The OTA gain at ff is just under the plan's 60 dB design target (59.2 dB).
+positive steps. The OTA gain at ff is just under the plan's 60 dB design target (59.3 dB).
 
 The core's own sign-off (`signoff/pocband_core.toml`) passes DRC with KLayout's deck and Magic's
 full rules, LVS and extraction, and its charge-transfer bench holds the array ratios close to
@@ -110,10 +110,10 @@ full rules, LVS and extraction, and its charge-transfer bench holds the array ra
 | Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
 | Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
 
-CI took 39 minutes on 8 cores in its last clean-clone run. The ring runs and the comparator's 30
+CI took 32 minutes on 8 cores in its last clean-clone run. The ring runs and the comparator's 30
 mismatch samples come first, and the tone run (about 18 minutes) sets the time of the main
-configuration's rows (29 minutes). Its four planted faults take 9 minutes after it, and the core's
-own configuration 2 minutes.
+configuration's rows (23 minutes). Its four planted faults take 8 minutes after it, and the core's
+own configuration 1 minute.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 

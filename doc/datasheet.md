@@ -80,24 +80,24 @@ OpenROAD flow.
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | Centre frequency f0 | ring after an input step | 100.02 | 100.04 | 100.04 | 98 to 102 | kHz | extracted |
-| Q | ring after an input step | 15.39 | 15.46 | 15.46 | | | extracted |
+| Q | ring after an input step | 15.41 | 15.47 | 15.47 | | | extracted |
 | Gain at 100 kHz before calibration | code 2 | | 11.68 | | 10.0 to 12.3 | dB | extracted |
 | Peak gain after calibration | 200 draws at each corner | 11.78 | | 12.09 | 12.0 +- 0.4 | dB | model |
 | Draws within 12.0 +- 0.4 dB | 200 draws at each corner | 100 | 100 | 100 | at least 99 | % | model |
 | Code after calibration | nominal draw | 3 | 3 | 4 | | | model |
 | Output noise | 10 kHz to 1 MHz, differential, estimate | 157 | 175 | 197 | 200 (aim) | uVrms | model |
-| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.013 | | at most 0.3 | dB | extracted and model |
-| Start-up | bias and output common modes settled | 4.19 | 4.44 | 4.69 | at most 10 | us | extracted |
+| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.012 | | at most 0.3 | dB | extracted and model |
+| Start-up | bias and output common modes settled | 4.31 | 4.56 | 4.81 | at most 10 | us | extracted |
 | Supply power | filtering, comparator off | | 1.944 | | at most 2.0 | mW | extracted |
-| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step | | | 44.5 | at most 50 | ns | extracted |
-| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step | | | 43.9 | at most 50 | ns | extracted |
-| OTA1 DC gain | | 59.5 | 61.1 | 61.1 | at least 50 | dB | extracted |
-| OTA2 DC gain | | 59.2 | 60.8 | 60.8 | at least 50 | dB | extracted |
-| OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 50.6, 50.3 | | 59.9, 59.4 | at least 50 | dB | extracted |
-| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 62.7 | 64.6 | 66.5 | at least 60 | deg | extracted |
-| OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 68.7 | 69.4 | 70.2 | at least 60 | deg | extracted |
-| OTA1 common-mode phase margin | | 89.9 | 91.0 | 92.2 | at least 60 | deg | extracted |
-| OTA2 common-mode phase margin | | 84.8 | 88.4 | 89.9 | at least 60 | deg | extracted |
+| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step | | | 44.4 | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step | | | 43.7 | at most 50 | ns | extracted |
+| OTA1 DC gain | | 59.5 | 61.1 | 61.2 | at least 50 | dB | extracted |
+| OTA2 DC gain | | 59.3 | 60.8 | 60.8 | at least 50 | dB | extracted |
+| OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 50.5, 50.2 | | 60.0, 59.5 | at least 50 | dB | extracted |
+| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 62.6 | 64.5 | 66.4 | at least 60 | deg | extracted |
+| OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 68.6 | 69.3 | 70.1 | at least 60 | deg | extracted |
+| OTA1 common-mode phase margin | | 90.0 | 91.1 | 92.2 | at least 60 | deg | extracted |
+| OTA2 common-mode phase margin | | 84.8 | 88.3 | 89.8 | at least 60 | deg | extracted |
 | Output common mode against vcm, static phases | OTA1, OTA2 | -5.01, -4.66 | -0.40, -0.10 | 3.94, 4.84 | +- 10 | mV | extracted |
 | Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -5.86, -5.42 | 0.86, 1.07 | 5.56, 4.60 | +- 10 | mV | extracted |
 | Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -3.23 | | 3.07 | +- 9 | mV | schematic |
@@ -105,7 +105,7 @@ OpenROAD flow.
 | Largest step between codes | | 8.05 | 9.60 | 11.29 | | fF | extracted |
 | Smallest step between codes | 30 mismatch samples | 8.49 | | | at least 1 | fF | extracted |
 | Clock non-overlap | | 2.34 | 2.97 | 4.26 | 2 to 5 | ns | extracted |
-| Early-phase lead | both halves of every left-plate gate | 1.36 | 1.43 | 1.59 | 1 to 2 | ns | extracted |
+| Early-phase lead | both halves of every left-plate gate | 1.36 | 1.42 | 1.58 | 1 to 2 | ns | extracted |
 | Logic, failed checks and unknown outputs after reset | | | 0, 0 | | 0 | | Icarus |
 | Logic, worst setup and hold slack | slow and fast libraries, 5 % derate | | 97.2, 0.092 | | at least 0 | ns | OpenROAD flow |
 | Logic, routing and antenna violations | after routing | | 0 | | 0 | | OpenROAD flow |
@@ -198,6 +198,6 @@ clock generator and comparator are schematics.
 
 ## Known limits
 
-- The phase margin of integrator 1 is 62.7 deg at ss_1v62_m40c, above the 60 deg row and under the
+- The phase margin of integrator 1 is 62.6 deg at ss_1v62_m40c, above the 60 deg row and under the
   70 deg design target, because the cascodes are sized for the gain at 0.3 V a side.
 - Cs2 sits about 140 um from the centroid of C1, so Q is exposed to a gradient across the core.
