@@ -44,7 +44,9 @@ coutn outn 0 0.5p
 
 xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 
-.options interp chgtol=1e-13
+* the feedback switches move about 1 fC a cycle, so the charge tolerance is 1 fC. at the 0.1 pC of
+* the other whole-circuit decks the reading came out 3 mV low at ff_1v98_85c
+.options interp chgtol=1e-15
 .control
 save clk outp outn xdut.lpp xdut.lpn vcm
 tran 2.5n 30.01u

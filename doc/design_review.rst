@@ -432,7 +432,7 @@ the results, the six netlists and the benches. Its case 37 is taken up here. Cas
        output side, and a dummy on cmfb takes up the half channels of the p2e switches. The rest
        of the offset was the sinks' own, which the ota bench had read four times too large at its
        cold corners. 4 % wider sinks centre it over the corners. The clocked reading at full swing
-       is -7.4 to +8.3 mV over the three corners and the seven crossings.
+       is -6.3 to +6.6 mV over the three corners and -8.9 to +9.7 mV with the seven crossings.
      - ``cm`` bench, rows ``ota1_cm_clocked_p1``, ``ota1_cm_clocked_p2``, ``ota2_cm_clocked_p1``
        and ``ota2_cm_clocked_p2``; ``doc/crossings.md``.
 
@@ -443,7 +443,11 @@ The fix of case 37 changed the phasing of the common-mode feedback: the sink-sid
 sampling capacitors moved from the main phases to the early phases (two new OTA ports, p1e and
 p2e), became single nfets, and gained a dummy on cmfb. The change, with the wider sinks, was read by
 a reviewer who had no part in it, from the specification, the plan and the changed netlists. The
-reviewer ran the project's cm and ota benches and copies of them with more nodes saved.
+reviewer ran the project's cm and ota benches and copies of them with more nodes saved. After the
+review the cm bench's charge tolerance was tightened from 0.1 pC to 1 fC, which raised its readings
+at the fast corners by up to 7 mV, and the dummy was widened from 1 to 1.2 um (design notes,
+output common mode higher when clocked). The reviewer's figures below are from the 1 um dummy at
+0.1 pC.
 
 .. list-table::
    :header-rows: 1
@@ -460,8 +464,10 @@ reviewer ran the project's cm and ota benches and copies of them with more nodes
        14.83 mV without it (13.15 mV mean), so the row rests on the dummy. A hand estimate of the
        channel and overlap charge (about 1.9 fC against 196 fF of sense capacitance) agrees.
      - low
-     - The comment gives about 9 mV at ff and says that the dummy must match the two p2e switches
-       in size and drawing. The design notes say the same for the drawn OTA.
+     - The comment gives the lift at ff and says that the dummy must match the two p2e switches
+       in drawing. The design notes say the same for the drawn OTA. With the cm bench at a
+       charge tolerance of 1 fC, which it has since used, the lift without the dummy is 11 mV at
+       ff_1v98_85c (17.9 against 6.6 mV with the 1.2 um dummy).
      - ``spice/pocband_ota.spice``; ``cm`` bench, row ``ota1_cm_clocked_p1``.
 
 The reviewer found no fault in the conduction of the sink-side nfets at ss_1v62_m40c (vbn at 0.78

@@ -61,15 +61,15 @@ xtsn2p sn p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 * sink-side switches open on the early phases, before the output side, so the output-side
 * channel charge never reaches the sampled charge. they sit near vbn, where a pfet half would
 * stay off, so they are single nfets
-xtbp1n sb p1e vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the p2e switch, so both leave sb the same charge
+xtbp1n sb p1e vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 120 kohm at fs 1.62 v -40 c, where vbn is 0.84 v; 0.42 um stopped the feedback there
 xtbp2n sb p2e cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtbn1n sb2 p1e vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtbn2n sb2 p2e cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy on cmfb, on while the p2e switches are off
-* it takes up the half channels that both p2e switches leave on cmfb, which would otherwise
-* lift the output common mode through p1 by about 9 mV at ff. it must match the two switches
-* in size and drawing, because the late-p1 common mode rests on that match
-xdcm cmfb p2b cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two halves of the 1 um switches
+* it takes up the channel charge that both p2e switches leave on cmfb, which would otherwise
+* lift the output common mode through p1 by about 11 mV at ff. it must match the two switches
+* in drawing, because the late-p1 common mode rests on that match
+xdcm cmfb p2b cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ over the two half channels, since cmfb takes more than half at high gate drive
 
 .ends pocband_ota

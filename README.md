@@ -65,7 +65,7 @@ Rows of the project, which gate CI like the rows above:
 |---|---|---|---|---|---|
 | f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.02 | 100.03 | extracted core |
 | OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.40, -0.10 | -5.01, -4.66 | 3.94, 4.84 | extracted core |
-| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 0.86, 1.07 / 0.64, 1.04 | -5.86, -5.42 / -5.53, -5.17 | 5.56, 4.60 / 3.89, 3.34 | extracted core |
+| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.45, 1.34 / 1.57, 1.75 | -6.29, -5.86 / -5.18, -4.77 | 6.61, 5.69 / 6.19, 5.68 | extracted core |
 | OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.0, 59.5 | 50.5, 50.2 | extracted core |
 | Clock non-overlap | 2 to 5 ns | 2.97 | 4.26 | 2.34 | extracted core |
 | Early-phase lead, earlier and later half | 1 to 2 ns | 1.42, 1.49 | 1.53, 1.58 | 1.36, 1.40 | extracted core |

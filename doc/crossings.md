@@ -49,35 +49,38 @@ Each value comes from `build/sim/crossings/BENCH_CORNER`. Misses are in bold. Th
 At the skewed corners the common-mode error is -4.73 and -4.25 mV (fs_1v62_m40c_rclow), 0.10 and
 -1.06 mV (sf_1v62_85c_rchigh) and -6.06 and -5.68 mV (fs_1v62_85c_rchigh), and the lowest phase
 margin there is 64.3 deg. At tt_1v80_27c and ff_1v98_85c the error is -0.40 and -0.10 mV and 3.94
-and 4.84 mV (`build/sim/new/ota_CORNER`).
+and 4.84 mV (`build/sim/final/ota_CORNER`).
 
 The OTA gain with each output 0.3 V from vcm is in the `swing` bench, whose rows run at ss_1v62_m40c
 and at ff_1v98_85c with the supply at 1.62 V: 60.0 and 59.5 dB, and 50.5 and 50.2 dB
-(`build/sim/new/swing_ss_1v62_m40c`, `build/sim/new/swing_ff_1v98_85c`).
+(`build/sim/final/swing_ss_1v62_m40c`, `build/sim/final/swing_ff_1v98_85c`).
 
 ### cm
 
 The whole circuit at code 15 with the comparator strobing and a settled tone of 510 to 515 mV peak
 differential at the bandpass output. Each figure is the reading farthest from vcm over the last 64
-cycles.
+cycles, at a charge tolerance of 1 fC.
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | ff_1v98_m40c_rclow |
 |---|---|---|---|---|---|---|
-| bp_cm_p1_mv | within +- 10 mV | -5.86 | -2.09 | -6.48 | 8.32 | 3.52 |
-| bp_cm_p2_mv | within +- 10 mV | -5.53 | -1.46 | -6.12 | 6.09 | 3.28 |
-| lp_cm_p1_mv | within +- 10 mV | -5.42 | -2.02 | -6.08 | 7.59 | 3.78 |
-| lp_cm_p2_mv | within +- 10 mV | -5.17 | -1.18 | -5.80 | 5.90 | 3.59 |
+| bp_cm_p1_mv | within +- 10 mV | -6.29 | -2.88 | -7.43 | 7.49 | 9.73 |
+| bp_cm_p2_mv | within +- 10 mV | -5.18 | -1.35 | -6.27 | 7.17 | 8.08 |
+| lp_cm_p1_mv | within +- 10 mV | -5.86 | -2.76 | -7.03 | 6.93 | 8.78 |
+| lp_cm_p2_mv | within +- 10 mV | -4.77 | -1.09 | -5.92 | 7.07 | 7.60 |
 
 | Figure | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | fs_1v62_85c_rchigh |
 |---|---|---|---|
-| bp_cm_p1_mv | -4.61 | 2.52 | -7.43 |
-| bp_cm_p2_mv | -4.41 | 1.24 | -6.35 |
-| lp_cm_p1_mv | -4.18 | 2.18 | -7.21 |
-| lp_cm_p2_mv | -3.89 | 1.50 | -5.95 |
+| bp_cm_p1_mv | -5.72 | -1.65 | -8.88 |
+| bp_cm_p2_mv | -4.29 | -1.26 | -6.96 |
+| lp_cm_p1_mv | -5.27 | -1.71 | -8.61 |
+| lp_cm_p2_mv | -3.77 | -1.25 | -6.57 |
 
-The ss_1v62_m40c column is `build/sim/new/cm_ss_1v62_m40c`, the others `build/sim/crossings/cm_CORNER`.
-With res and cap high at ff, 1.98 V, 85 C the clocked reading lies 3.9 mV above the static one, the
-most of any corner, against 1.6 mV at ff_1v98_85c.
+The ss_1v62_m40c column is `build/sim/final/cm_ss_1v62_m40c`, the others `build/sim/crossings/cm_CORNER`.
+At tt_1v80_27c and ff_1v98_85c the late-p1 readings are 1.45 and 1.34 mV, and 6.61 and 5.69 mV
+(`build/sim/final`). The highest reading, 9.73 mV at ff_1v98_m40c_rclow, leaves 0.27 mV of the row.
+The spread follows the supply more than the process: the static offset rises by about 4 mV from
+1.62 to 1.98 V, and the clocked switch charge by about 2 mV (design notes, sink width centred over
+the corners).
 
 ### settle
 
@@ -119,9 +122,9 @@ project's 45 ns margin rows (stretch) hold at ss_1v62_m40c.
 
 At the other sign-off corners the same clock generator gives a non-overlap of 2.97 and 2.34 ns, a
 lead of 1.42 to 1.49 and 1.36 to 1.40 ns and a shorter phase of 59.2 and 59.9 ns (tt_1v80_27c and
-ff_1v98_85c, `build/sim/new/clock_tt_1v80_27c` and `build/sim/new/clock_ff_1v98_85c`). These runs
+ff_1v98_85c, `build/sim/final/clock_tt_1v80_27c` and `build/sim/final/clock_ff_1v98_85c`). These runs
 load the phases with the common-mode feedback's switches as they now stand, two nfet gates on each
-early phase and a dummy on p2b for each OTA (ss_1v62_m40c in `build/sim/new/clock_ss_1v62_m40c`).
+early phase and a dummy on p2b for each OTA (ss_1v62_m40c in `build/sim/final/clock_ss_1v62_m40c`).
 
 ### clock at skewed corners
 
@@ -212,7 +215,7 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
   summed four readings of -2.79 mV, and was +10.2 mV at ff_1v98_m40c_rclow and +9.96 mV at
   ff_1v98_85c_rchigh. Read correctly, every corner lay between -2.8 and +10.2 mV, because the sinks
   were sized for zero at one corner. With the sinks 4 % wider the static error spans -6.1 to
-  +6.2 mV, and the clocked whole circuit at full swing -7.4 to +8.3 mV (cm bench).
+  +6.2 mV, and the clocked whole circuit at full swing -8.9 to +9.7 mV (cm bench).
 - Largest trim step. It is 11.3 fF at ss_1v62_m40c and 11.4 fF at ff_1v98_85c_rchigh (cap high),
   over the project's 10 fF stretch target. It gates nothing, and the search needs only positive
   steps (row `trim_step_positive`).

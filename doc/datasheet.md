@@ -99,7 +99,7 @@ OpenROAD flow.
 | OTA1 common-mode phase margin | | 90.0 | 91.1 | 92.2 | at least 60 | deg | extracted |
 | OTA2 common-mode phase margin | | 84.8 | 88.3 | 89.8 | at least 60 | deg | extracted |
 | Output common mode against vcm, static phases | OTA1, OTA2 | -5.01, -4.66 | -0.40, -0.10 | 3.94, 4.84 | +- 10 | mV | extracted |
-| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -5.86, -5.42 | 0.86, 1.07 | 5.56, 4.60 | +- 10 | mV | extracted |
+| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -6.29, -5.86 | 1.57, 1.75 | 6.61, 5.69 | +- 10 | mV | extracted |
 | Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -3.23 | | 3.07 | +- 9 | mV | schematic |
 | Smallest step between codes | | 7.40 | 8.58 | 9.95 | | fF | extracted |
 | Largest step between codes | | 8.05 | 9.60 | 11.29 | | fF | extracted |
@@ -156,7 +156,7 @@ of 11.86 to 12.07 dB and no flag (model bench in the run named in the Results se
 README). The run was made before the common-mode feedback's sink-side switches moved to the early
 phases and the sinks were widened. That change moved the tone bench's gain at code 2 by less than
 0.01 dB (11.68 dB before, 11.684 dB after) and the output common mode at this corner from about +13
-mV to within 1.1 mV of vcm, which at about 0.02 mV of trip error per mV of common-mode difference
+mV to within 1.8 mV of vcm, which at about 0.02 mV of trip error per mV of common-mode difference
 (comp bench, tt_1v80_27c) moves the comparator's decisions by well under 1 mV. The run has not been
 repeated since.
 

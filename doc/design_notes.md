@@ -222,23 +222,26 @@ breakpoints, and its run ends at code 3 with 11.86 dB, the model's code.
 **Output common mode higher when clocked.** The 70 us copy of the calibration deck (code 2,
 extracted core, tt_1v80_27c) put the OTA1 output common mode +11.9 to +13.5 mV above vcm late in p1
 and +7.4 to +9.2 mV late in p2, where the ota bench, with the phases held static, read at most 9.44
-mV over the three corners. The cm bench, which holds the whole circuit at code 15 with the
+mV over the three corners. The first cm bench, which holds the whole circuit at code 15 with the
 comparator strobing and the output at its full swing of 513 mV peak differential, read +13.9 mV late
-in p1 at tt_1v80_27c with the former feedback switches (a copy of the cm bench that also saved vbn
-and cmfb, `build/sim/cmx_tt`). The offset of the output common mode from vcm ought to equal that of
-cmfb from vbn, since the feedback capacitors carry vcm - vbn from p1 into p2. It exceeded it by +9.1
-mV late in p1 at tt_1v80_27c, +7.3 mV at ss_1v62_m40c and -7.0 mV at ff_1v98_85c, and by 3.7 mV at
-tt_1v80_27c with the 34 mV output of the ring bench, so most of the difference grew with the swing.
-Two causes were found. The sink-side switches sat near vbn, where their pfet halves stay off, and
-turned off later than the output-side switches, whose nfets see less gate drive at 0.9 V. The
-output-side channel charge, which depends on the output voltage, therefore reached the sampled
-charge before the sink side opened. The p2 switches also left half of their channel on cmfb, which
-the loop answers through p1 by lifting the output common mode, by about 2 mV at tt_1v80_27c and 9 mV
-at ff_1v98_85c. The sink-side switches are now single nfets on the early phases, so they open first,
-and a dummy on cmfb takes up the half channels. In a copy of the project the difference then fell
-under 1 mV at the three corners (cm bench), and the output common mode followed cmfb - vbn, which is
-the static offset of the sinks. Without the dummy the late-p1 reading at ff_1v98_85c is 14.8 mV (a
-reviewer's copy of the cm bench), so the drawn OTA must match the dummy to the two p2e switches.
+in p1 at tt_1v80_27c with the former feedback switches (a copy of the bench that also saved vbn and
+cmfb, `build/sim/cmx_tt`, at the 0.1 pC charge tolerance of the time). The offset of the output
+common mode from vcm ought to equal that of cmfb from vbn, since the feedback capacitors carry vcm -
+vbn from p1 into p2. It exceeded it by +9.1 mV late in p1 at tt_1v80_27c, +7.3 mV at ss_1v62_m40c
+and -7.0 mV at ff_1v98_85c, and by 3.7 mV at tt_1v80_27c with the 34 mV output of the ring bench, so
+most of the difference grew with the swing. Two causes were found. The sink-side switches sat near
+vbn, where their pfet halves conduct little, and turned off later than the output-side switches,
+whose nfets see less gate drive at 0.9 V. The output-side channel charge, which depends on the
+output voltage, therefore reached the sampled charge before the sink side opened. The p2 switches
+also left their channel charge on cmfb, which the loop answers through p1 by lifting the output
+common mode, by 11 mV at ff_1v98_85c. The sink-side switches are now single 1 um nfets on the early
+phases, so they open first, and a dummy on cmfb takes up the charge. A 1 um dummy, the two half
+channels, left the late-p1 reading 2.5 mV above the late-p2 one at ff_1v98_m40c_rclow and 0.9 mV
+below it at fs_1v62_85c_rchigh, because cmfb takes more than half of each channel at high gate
+drive, and the dummy is 1.2 um. Switches and dummy of 0.42 um would have cut every switch charge by
+2.4, but the feedback stopped at fs_1v62_m40c_rclow (-38.8 mV), where vbn is 0.84 V and a 0.42 um
+switch has 280 kOhm. Without the dummy the late-p1 reading at ff_1v98_85c is 17.9 mV, so the drawn
+OTA must match the dummy to the two p2e switches.
 
 **Common-mode error read four times too large.** The ota and swing benches took the signed worst of
 four readings with `compose w values $a $b $c $d`. compose evaluates its list as one expression, so
@@ -253,8 +256,23 @@ sign-off and `benches/crossings.toml`, all on one side because the sinks had bee
 one corner. 2, 3 and 4 % wider sinks moved the whole spread down by about 1 mV a percent, and at 4 %
 (OTA1 44.2 um, OTA2 39.5 um) it runs from -6.1 to +6.2 mV (ota bench). Integrator 1 then settles in
 44.4 ns at ss_1v62_m40c, 0.1 ns faster, and the gain at 0.3 V a side at ff, 1.62 V, 85 C falls by
-0.1 dB to 50.5 and 50.2 dB. The cm bench reads -7.4 to +8.3 mV over the same ten corners, both OTAs,
-late in p1 and late in p2 (`doc/crossings.md`).
+0.1 dB to 50.5 and 50.2 dB. The cm bench reads -8.9 to +9.7 mV over the same ten corners, both OTAs,
+late in p1 and late in p2, and -6.3 to +6.6 mV at the three sign-off corners (`doc/crossings.md`).
+Most of the remaining spread follows the supply: at tt_1v80_27c the static offset moves from -2.8 mV
+at 1.62 V to +1.4 mV at 1.98 V, because the bias current itself rises by 17 % over that range and
+the vbp mirror (xnbp, 1 um long) and the tails, whose drains follow the supply, gain about 4 % more
+current than the vbn diode that sets the sinks. A cascode on xnbp would take most of that out, and
+the clocked switch charge adds about 2 mV more at 1.98 V than at 1.62 V.
+
+**Common-mode reading moved by the charge tolerance.** The first cm bench used the 0.1 pC charge
+tolerance of the other whole-circuit decks. With a 1 um dummy on cmfb its late-p1 reading at
+ff_1v98_m40c_rclow was 3.5 mV, and 10.9 mV with a tolerance of 1 fC. At ff_1v98_85c the readings
+were 5.6, 8.5 and 8.7 mV at 0.1 pC, the default 10 fC and 1 fC, and at tt_1v80_27c 0.9, 2.6 and 2.4
+mV. The feedback switches move about 1 fC a cycle, which a 0.1 pC tolerance does not resolve, and at
+0.1 pC the output common mode at ff also showed steps of 2 to 3 mV every ninth cycle or so, which
+shrank with the tolerance. The cm bench now runs at 1 fC (4.5 minutes a corner against 2.5). The
+ring and tone benches keep 0.1 pC, which moved f0 and the ring amplitude by 0.01 % in their
+comparison run.
 
 ## Model and agreement
 
