@@ -45,7 +45,7 @@ coutn outn 0 0.5p
 xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 
 * the feedback switches move about 1 fC a cycle, so the charge tolerance is 1 fC. at the 0.1 pC of
-* the other whole-circuit decks the reading came out 3 mV low at ff_1v98_85c
+* the other whole-circuit decks the reading came out up to 7 mV low at the fast corners
 .options interp chgtol=1e-15
 .control
 save clk outp outn xdut.lpp xdut.lpn vcm

@@ -71,7 +71,7 @@ Rows of the project, which gate CI like the rows above:
 | Early-phase lead, earlier and later half | 1 to 2 ns | 1.42, 1.49 | 1.53, 1.58 | 1.36, 1.40 | extracted core |
 | Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.13 / -0.19 | 0.69 / -0.72 | -0.91 / 0.81 | schematic |
 | Comparator trip error at the third strobe after en rises | within +- 9 mV | 0.00 | 0.00 | 0.00 | schematic |
-| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 937.2 | 0.95, 952.7 | 0.92, 925.1 | extracted core |
+| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 937.2 | 0.95, 953.1 | 0.93, 925.1 | extracted core |
 | Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.49 to 8.64 | | | extracted core |
 | Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.05 | 100.08 | model |
 | Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.69 | | | model |
@@ -110,9 +110,9 @@ full rules, LVS and extraction, and its charge-transfer bench holds the array ra
 | Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
 | Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
 
-CI took 32 minutes on 8 cores in its last clean-clone run. The ring runs and the comparator's 30
+CI took 33 minutes on 8 cores in its last clean-clone run. The ring runs and the comparator's 30
 mismatch samples come first, and the tone run (about 18 minutes) sets the time of the main
-configuration's rows (23 minutes). Its four planted faults take 8 minutes after it, and the core's
+configuration's rows (24 minutes). Its four planted faults take 8 minutes after it, and the core's
 own configuration 1 minute.
 
 ![Bandpass output after the input step](doc/ring_tt.png)

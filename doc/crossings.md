@@ -86,7 +86,7 @@ the corners).
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
-| int1_ns | at most 50 ns | 44.4 | 27.0 | 29.7 | 33.0 |
+| int1_ns | at most 50 ns | 44.4 | 27.1 | 29.7 | 33.0 |
 | int2_ns | at most 50 ns | 43.7 | 25.3 | 28.9 | 31.2 |
 
 The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. The
@@ -161,7 +161,7 @@ Without mismatch the trip point is zero within the 31 uV step of the search.
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh |
 |---|---|---|---|---|---|
 | start_1us_us | at most 10 us | 0.95 | 0.94 | 0.96 | 0.93 |
-| start_1ms_us | at most 1010 us | 952.7 | 935.0 | 954.2 | 921.1 |
+| start_1ms_us | at most 1010 us | 953.1 | 935.0 | 954.2 | 921.1 |
 | ibias_ua | | 9.59 | 21.93 | 12.88 | 18.59 |
 
 The start times are measured from the start of the supply ramp, so the bias follows the supply and
