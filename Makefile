@@ -58,11 +58,17 @@ clean:
 plots:
 	$(PYTHON) tools/plots.py
 
-layout:
+# one magic script a drawn block, each writing build/layout/<block>.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/pocband_*.tcl))
+
+layout: $(addprefix layout-,$(LAYOUT_BLOCKS))
+
+layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/pocband_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pocband_core.tcl > build/layout/magic.log
-	test -s build/layout/pocband_core.gds
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log
+	test -s build/layout/$*.gds
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/png.py build/layout/pocband_core.gds doc/layout_core.png
+	for block in $(LAYOUT_BLOCKS); do $(PYTHON_EXE) layout/png.py build/layout/$$block.gds doc/layout_$${block#pocband_}.png || exit 1; done

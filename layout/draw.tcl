@@ -1,0 +1,75 @@
+# drawing primitives shared by the block scripts, lengths in um on the 5 nm grid
+
+# a block is drawn in build/layout/<block>/ and written to build/layout/<block>.gds
+
+proc begin_block {name} {
+    file mkdir build/layout/$name
+    cd build/layout/$name
+    file delete {*}[glob -nocomplain *.mag]
+}
+
+proc end_block {name} {
+    load $name -silent
+    save $name
+    gds write ../$name.gds
+    quit -noprompt
+}
+
+proc ongrid {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc at {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {kind x y} {
+    set h [dict get {via2 0.14 via3 0.16} $kind]
+    set x [ongrid $x]
+    set y [ongrid $y]
+    at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    sky130::${kind}_draw
+}
+
+# via1 pads are stretched along the stripe, not across it, because a drain and a source
+# stripe 0.44 um apart leave no room for the usual pad
+
+proc via1 {x y} {
+    set x [ongrid $x]
+    set y [ongrid $y]
+    at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint via1
+    box grow n 0.05um
+    box grow s 0.05um
+    paint m1
+    paint m2
+}
+
+proc place {cell x y} {
+    at $x $y $x $y
+    getcell $cell child 0 0
+}
+
+# a cell of one kit device, drawn by the kit's generator
+
+proc device {name type params} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+    save $name
+}
+
+# a port label on met3 at x y
+
+proc port_label {net x y index} {
+    at [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $net c m3
+    port make $index
+}
