@@ -1,8 +1,10 @@
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test unit signoff tone ring calibrate plots clean layout layout-plot
+.PHONY: all logic test unit signoff tone ring calibrate plots clean layout layout-plot sweep
 
 all: logic
 
@@ -54,6 +56,27 @@ calibrate: all layout
 
 clean:
 	rm -rf build
+
+# the short benches at every combination of the specification's ranges, outside CI
+SWEEP_BENCHES := ota swing clock switch
+SWEEP_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach v,1v62 1v98,$(foreach t,m40c 85c,$(foreach r,rclow rchigh,$(p)_$(v)_$(t)_$(r)))))
+SWEEP_CORES ?= 6
+
+build/sweep/sweep.toml: signoff/pocband.toml
+	mkdir -p build/sweep
+	{ echo 'include = "signoff/pocband.toml"'; echo 'name = "pocband-sweep"'; \
+	  for corner in $(SWEEP_CORNERS); do \
+	    set -- $$(echo $$corner | tr _ ' '); \
+	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\n' \
+	      $$corner $$1 $$(echo $$2 | sed 's/v/./') $$(echo $$3 | sed 's/m/-/; s/c$$//') $${4#rc} $${4#rc}; \
+	  done; } > $@
+
+sweep: all layout build/sweep/sweep.toml
+	for bench in $(SWEEP_BENCHES); do \
+	  signoff sim build/sweep/sweep.toml $$bench --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    --samples 0 -j $(SWEEP_CORES) --out build/sweep/$$bench > build/sweep/$$bench.log || exit 1; \
+	done
+	for bench in $(SWEEP_BENCHES); do echo "### $$bench"; echo; cat build/sweep/$$bench/spec/table.md; echo; done
 
 plots:
 	$(PYTHON) tools/plots.py

@@ -12,6 +12,10 @@ pocband output common modes in the clocked circuit at full swing
 * supply ramp from zero
 vsup vdd 0 pwl(0 0 1u {vdd})
 
+* power over the last 64 cycles, the comparator strobing in every one
+.param tcharge = 21.5u
+.include $ROOT/benches/supply_charge.inc
+
 * 8 MHz clock, 1 ns edges
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clks clk 50
@@ -48,8 +52,19 @@ xdut vdd 0 inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm pocband
 * the other whole-circuit decks the reading came out up to 7 mV low at the fast corners
 .options interp chgtol=1e-15
 .control
-save clk outp outn xdut.lpp xdut.lpn vcm
+save clk outp outn xdut.lpp xdut.lpn vcm vdd qsup
 tran 2.5n 30.01u
+meas tran x_charge_start find v(qsup) at=22.01u
+meas tran x_charge_end find v(qsup) at=30.01u
+meas tran x_vdd avg v(vdd) from=22.01u to=30.01u
+let x_supply = (x_charge_end - x_charge_start)*10n/8u
+let power_mw = -x_supply*x_vdd*1e3
+* a capacitor that never charged leaves no figure, so the power row fails
+if power_mw > 0.1
+  echo "power_mw = $&power_mw"
+else
+  echo "supply charge not read"
+end
 let clk = v(clk)
 let bp = v(outp) - v(outn)
 let bpcm = (v(outp) + v(outn))/2

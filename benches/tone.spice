@@ -10,14 +10,8 @@ pocband gain at 100 kHz, trim code 2
 * supply ramp from zero
 vsup vdd 0 pwl(0 0 1u {vdd})
 
-* supply charge on the simulator's own steps, because an average over the interp grid
-* samples the clock edges at the same instants every cycle. the capacitor is held empty
-* until the window, since the operating point would leave volts on it
-fsup 0 qsup vsup 1
-csup qsup 0 10n
-ssup qsup 0 qreset 0 swreset
-vqreset qreset 0 pwl(0 1 77u 1 77.01u 0)
-.model swreset sw vt=0.5 vh=0.1 ron=1m roff=1e15
+.param tcharge = 77u
+.include $ROOT/benches/supply_charge.inc
 
 * 8 MHz clock, 1 ns edges
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)

@@ -15,8 +15,15 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# power corner, read by the sign-off script only
+export TYPICAL_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 # floorplan
 export CORE_UTILIZATION = 30
+
+# clock tree of small buffers, because the default root and branch clkbuf_16 cells drew
+# half the logic's power for 32 flops
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # repair
 export HOLD_SLACK_MARGIN = 0.1

@@ -15,12 +15,17 @@ CORES = "2"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
+# power at the typical library, where the specification sets it
+POWER_CORNER = "typical"
+LIBRARY_CORNERS = CORNERS + (POWER_CORNER,)
+
 # the flow's own corners, with the routed parasitics
 STA_SCRIPT = """\
 set results $::env(RESULTS)
-define_corners slow fast
+define_corners slow fast typical
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
+read_liberty -corner typical $::env(TYPICAL_LIB)
 read_db $results/6_final.odb
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
@@ -31,6 +36,9 @@ foreach corner {slow fast} {
 }
 report_checks -path_delay min_max -scene slow
 report_checks -path_delay min_max -scene fast
+puts "power report typical"
+report_power -scene typical
+puts "power report end"
 """
 
 SLACK_LINE = re.compile(r"^slack (\w+) (\w+) = (\S+)$")
@@ -66,6 +74,29 @@ def read_slacks(text):
     return {check: min(slacks[check, corner] for corner in CORNERS) for check in CHECKS}
 
 
+def read_power(text):
+    """Total power in mW at the typical corner, from the report_power table in the STA log."""
+    lines = text.splitlines()
+    try:
+        start = lines.index("power report typical")
+        end = lines.index("power report end", start)
+    except ValueError:
+        raise FigureError("no typical power report in the STA log") from None
+    totals = [line.split() for line in lines[start + 1:end] if line.startswith("Total")]
+    if len(totals) != 1:
+        raise FigureError(f"expected one Total line in the power report, found {len(totals)}")
+    fields = totals[0]
+    if len(fields) != 6 or not fields[5].endswith("%"):
+        raise FigureError(f"unexpected Total line: {' '.join(fields)}")
+    try:
+        watts = float(fields[4])
+    except ValueError:
+        raise FigureError(f"unreadable total power: {fields[4]}") from None
+    if not 0 < watts < 1:
+        raise FigureError(f"total power {fields[4]} W is not a power")
+    return watts * 1e3
+
+
 def read_violations(route_metrics):
     """Routing DRC errors plus antenna violations after detailed routing."""
     total = 0
@@ -86,12 +117,12 @@ def read_libraries(text):
     for line in text.splitlines():
         name, _, value = line.partition(":")
         corner = name.strip().removesuffix("_LIB_FILES").lower()
-        if corner in CORNERS and name.strip().endswith("_LIB_FILES"):
+        if corner in LIBRARY_CORNERS and name.strip().endswith("_LIB_FILES"):
             files = value.split()
             if len(files) != 1 or not files[0].endswith(".lib"):
                 raise FigureError(f"expected one Liberty file for {corner}: {line.strip()}")
             libraries[corner] = files[0]
-    missing = [corner for corner in CORNERS if corner not in libraries]
+    missing = [corner for corner in LIBRARY_CORNERS if corner not in libraries]
     if missing:
         raise FigureError("no Liberty file for " + ", ".join(missing))
     return libraries
@@ -122,7 +153,7 @@ def main():
     run(make, os.path.join(WORK, "flow.log"))
 
     corners_log = os.path.join(WORK, "corners.log")
-    run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], corners_log)
+    run(make + ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES", "print-TYPICAL_LIB_FILES"], corners_log)
     with open(corners_log) as text:
         libraries = read_libraries(text.read())
 
@@ -132,12 +163,15 @@ def main():
     with open(script, "w") as out:
         out.write(STA_SCRIPT)
     env = dict(os.environ, RESULTS=results, SDC=os.path.join(FLOW_DIR, "constraint.sdc"),
-               SLOW_LIB=libraries["slow"], FAST_LIB=libraries["fast"])
+               SLOW_LIB=libraries["slow"], FAST_LIB=libraries["fast"],
+               TYPICAL_LIB=libraries["typical"])
     sta_log = os.path.join(WORK, "sta.log")
     run(["openroad", "-no_init", "-threads", CORES, "-exit", script], sta_log, env)
 
     with open(sta_log) as text:
-        slacks = read_slacks(text.read())
+        sta_text = text.read()
+    slacks = read_slacks(sta_text)
+    power = read_power(sta_text)
     try:
         with open(os.path.join(logs, "5_2_route.json")) as text:
             route_metrics = json.load(text)
@@ -148,6 +182,7 @@ def main():
     print(f"setup_slack_ns = {slacks['setup']:.4f}")
     print(f"hold_slack_ns = {slacks['hold']:.4f}")
     print(f"violations = {violations}")
+    print(f"power_mw = {power:.4f}")
 
 
 if __name__ == "__main__":

@@ -49,15 +49,15 @@ xminp pa ginp ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xmrefp pb grefp ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrefn pa grefn tb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminn pb ginn tb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xta ta nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the reference
-xtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xla vdd pa vss sky130_fd_pr__res_high_po_0p35 l=26.7 $ a third of the reference resistor
-xlb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=26.7
+xta ta nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference
+xtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xla vdd pa vss sky130_fd_pr__res_high_po_0p35 l=225 $ 1.25 times the reference resistor, pa 0.7 v below vdd
+xlb vdd pb vss sky130_fd_pr__res_high_po_0p35 l=225
 
 * reference, off while en is low
 * the tails follow nb, so the preamplifier goes off with it and pa and pb rest at vdd
 xrbs rbs clr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 mV at 10 uA
-xrb rbs nb vss sky130_fd_pr__res_high_po_0p35 l=80
+xrb rbs nb vss sky130_fd_pr__res_high_po_0p35 l=180 $ 4.5 ua at tt
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbo nb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -6,21 +6,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasurementError, held_samples, read_table, report, run  # noqa: E402
+from waveform import MeasurementError, held_samples, read_table, report, run, worst  # noqa: E402
 
 # late in p1 while integrator 1 holds, and late in p2 while it integrates, each about 10 ns
 # before its phase ends
 PHASES = {"p1": 0.4, "p2": 0.9}
 OUTPUTS = {"bp": "bpcm", "lp": "lpcm"}
 WINDOW_CYCLES = 64
-
-
-def worst(values):
-    """The value farthest from zero, with its sign."""
-    values = np.asarray(values, dtype=float)
-    if len(values) == 0:
-        raise MeasurementError("no samples to judge")
-    return values[np.argmax(np.abs(values))]
 
 
 def measure(path):

@@ -81,6 +81,14 @@ def held_samples(table, clock, signal, fraction=HOLD_FRACTION):
     return instants, sample(time, table[signal], instants)
 
 
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasurementError("no samples to judge")
+    return values[np.argmax(np.abs(values))]
+
+
 def to_db(ratio):
     if not ratio > 0:
         raise MeasurementError(f"ratio {ratio} has no decibel value")

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import run_flow  # noqa: E402
-from run_flow import FigureError, read_slacks, read_violations  # noqa: E402
+from run_flow import FigureError, read_power, read_slacks, read_violations  # noqa: E402
 
 
 def sta_log(setup_slow, setup_fast, hold_slow, hold_fast):
@@ -109,18 +109,72 @@ def test_flow_home_required(monkeypatch):
 def test_libraries_by_corner():
     text = ("make: Entering directory '/opt/orfs/flow'\n"
             "SLOW_LIB_FILES: /pdk/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib\n"
-            "FAST_LIB_FILES: /pdk/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib\n")
+            "FAST_LIB_FILES: /pdk/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib\n"
+            "TYPICAL_LIB_FILES: /pdk/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\n")
     assert run_flow.read_libraries(text) == {
         "slow": "/pdk/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib",
         "fast": "/pdk/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib",
+        "typical": "/pdk/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
     }
 
 
 def test_missing_library_fails():
     with pytest.raises(FigureError, match="fast"):
-        run_flow.read_libraries("SLOW_LIB_FILES: /pdk/lib/slow.lib\nFAST_LIB_FILES:\n")
+        run_flow.read_libraries("SLOW_LIB_FILES: /pdk/lib/slow.lib\nFAST_LIB_FILES:\n"
+                                "TYPICAL_LIB_FILES: /pdk/lib/typical.lib\n")
+
+
+def test_missing_typical_library_fails():
+    with pytest.raises(FigureError, match="typical"):
+        run_flow.read_libraries("SLOW_LIB_FILES: /a.lib\nFAST_LIB_FILES: /b.lib\n")
 
 
 def test_two_libraries_in_one_corner_fail():
     with pytest.raises(FigureError):
-        run_flow.read_libraries("SLOW_LIB_FILES: /a.lib /b.lib\nFAST_LIB_FILES: /c.lib\n")
+        run_flow.read_libraries("SLOW_LIB_FILES: /a.lib /b.lib\nFAST_LIB_FILES: /c.lib\n"
+                                "TYPICAL_LIB_FILES: /d.lib\n")
+
+
+def power_log(total="2.77e-05", sequential="1.16e-05"):
+    return "\n".join([
+        "slack hold fast = 0.092",
+        "power report typical",
+        "Group                  Internal  Switching    Leakage      Total",
+        "                          Power      Power      Power      Power (Watts)",
+        "----------------------------------------------------------------",
+        f"Sequential             1.10e-05   6.20e-07   3.64e-10   {sequential}  42.0%",
+        "Clock                  9.32e-06   3.80e-06   7.70e-11   1.31e-05  47.4%",
+        "----------------------------------------------------------------",
+        f"Total                  2.17e-05   5.98e-06   8.35e-10   {total} 100.0%",
+        "                          78.4%      21.6%       0.0%",
+        "power report end",
+    ])
+
+
+def test_known_power():
+    assert read_power(power_log()) == pytest.approx(0.0277)
+
+
+def test_power_is_the_total_column():
+    assert read_power(power_log(total="5.00e-05", sequential="9.00e-05")) == pytest.approx(0.05)
+
+
+def test_missing_power_report_fails():
+    with pytest.raises(FigureError, match="no typical power report"):
+        read_power("slack setup slow = 97.2\n")
+
+
+def test_garbled_power_fails():
+    with pytest.raises(FigureError):
+        read_power(power_log(total="n/a"))
+
+
+def test_zero_power_fails():
+    with pytest.raises(FigureError):
+        read_power(power_log(total="0.00e+00"))
+
+
+def test_power_report_without_total_fails():
+    text = "\n".join(line for line in power_log().splitlines() if not line.startswith("Total"))
+    with pytest.raises(FigureError, match="Total"):
+        read_power(text)
