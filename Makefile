@@ -4,7 +4,7 @@ space := $(subst ,, )
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test unit signoff tone ring calibrate plots clean layout layout-plot sweep
+.PHONY: all logic test unit signoff tone ring calibrate plots clean layout layout-plot sweep tolerance
 
 all: logic
 
@@ -56,6 +56,15 @@ calibrate: all layout
 
 clean:
 	rm -rf build
+
+# tone and threshold tolerances of the calibration from model runs at the three corners, outside CI
+TOLERANCE_CORNERS := tt_1v80_27c ss_1v62_m40c ff_1v98_85c
+
+tolerance: all layout
+	signoff sim signoff/pocband.toml model --corner $(subst $(space),$(comma),$(TOLERANCE_CORNERS)) \
+	  -j 3 --out build/tolerance > build/tolerance.log
+	for corner in $(TOLERANCE_CORNERS); do echo "## $$corner"; echo; \
+	  $(PYTHON) model/tolerance.py build/tolerance/spec/model/$$corner || exit 1; echo; done
 
 # the short benches at every combination of the specification's ranges, outside CI
 SWEEP_BENCHES := ota swing clock switch

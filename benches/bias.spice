@@ -5,6 +5,12 @@ pocband bias start-up with its loads under a slow and a fast supply ramp
 * and the comparator is powered down
 .param tramp = 1u
 
+* the beta multiplier's current is read through a replica of xrdeg (same size as in the bias)
+* across the same drop, because the devices of an extracted bias have no schematic names
+edrop drop 0 vdd xdut.xbias.deg 1
+vsense drop sense 0
+xreplica sense 0 0 sky130_fd_pr__res_high_po_1p41 l=36
+
 * the dc value serves the operating point at full supply, the ramp the transients
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vclk clk 0 0
@@ -48,10 +54,10 @@ let step = 0
 let tail = 0
 let k = 0
 
-* bias current of the beta multiplier, its vbn diode, first at the live operating point at
-* full supply, the reference of both ramps
+* bias current of the beta multiplier, first at the live operating point at full supply, the
+* reference of both ramps
 op
-let reference = @m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id]
+let reference = vsense#branch
 if reference < 1e-6
   echo "error: the operating point at full supply has no bias current"
   quit 1
@@ -65,9 +71,9 @@ while k < 2
   let step = steps[k]
   alterparam tramp = $&ramp
   reset
-  save vdd @m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id]
+  save vdd vsense#branch
   tran $&step $&finish 0 $&step
-  let current = v(@m.xdut.xbias.xmir2.msky130_fd_pr__nfet_01v8[id])
+  let current = vsense#branch
   * gt, because a > in a let line redirects its output to a file
   let outside = abs(current - reference) gt 0.05 * reference
   let starts[k] = vecmax(time * outside)

@@ -29,8 +29,11 @@ xota1a vdd 0 g1na g1pa bppa bpna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba p1
 xota2a vdd 0 g2na g2pa dlpa dlna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba p1ea p2ea pocband_ota
 rinpa inpa vcma 1k
 rinna inna vcma 1k
-clbpa bppa 0 0.6p
-clbna bpna 0 0.6p
+clbpa bppa 0 0.5p
+clbna bpna 0 0.5p
+bthpa thpa 0 v = v(vcma) + 0.2
+bthna thna 0 v = v(vcma) - 0.2
+xcompa vdd 0 bppa bpna thpa thna vcma p1a p2a pca cmp_en cmpa pocband_comp
 cdlpa dlpa 0 0.5p
 cdlna dlna 0 0.5p
 blppa lppsa 0 v = v(vdd)/2 + 0.25*v(lps)

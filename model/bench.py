@@ -17,9 +17,11 @@ DRAWS = 200
 DRAW_SEED = 20261
 # about 13 s a sample, which keeps one corner near 8 minutes on one core
 COMPARATOR_SAMPLES = 30
+OTA_OFFSET_SAMPLES = 16
 
 TONE_HZ = 100e3
 TONE_V = 0.1
+THRESHOLD_V = 0.4
 TARGET_DB = 12.0
 TOLERANCE_DB = 0.4
 
@@ -37,9 +39,10 @@ class Blocks:
     trim_misfit: dict    # side to code-15 misfit of the bit sum, F
     ota: dict
     comparator: np.ndarray  # trip errors of the samples, V
+    ota_offsets: np.ndarray  # input offsets of OTA1 and OTA2, a row a sample, V
 
 
-def run_blocks(corner, comparator_samples=COMPARATOR_SAMPLES):
+def run_blocks(corner, comparator_samples=COMPARATOR_SAMPLES, ota_samples=OTA_OFFSET_SAMPLES):
     """Block runs of the corner; with no comparator samples, only those that the filter needs."""
     area, edge = blocks.mim_terms(corner)
     sigma = blocks.mim_mismatch(corner)
@@ -48,7 +51,8 @@ def run_blocks(corner, comparator_samples=COMPARATOR_SAMPLES):
     trim, misfit = blocks.trim_terms(blocks.input_capacitors(corner))
     ota = blocks.otas(corner)
     trips = blocks.comparator(corner, comparator_samples, ota["cm1_p1"]) if comparator_samples else np.array([])
-    return Blocks(area, edge, sigma, units, core, trim, misfit, ota, trips)
+    offsets = blocks.ota_offsets(corner, ota_samples) if comparator_samples else np.zeros((0, 2))
+    return Blocks(area, edge, sigma, units, core, trim, misfit, ota, trips, offsets)
 
 
 def nominal_filter(corner):
@@ -112,16 +116,22 @@ def filter_of(found, sides, clock_hz=model.CLOCK_HZ):
                               gains=gains, clock_hz=clock_hz)
 
 
-def monte_carlo(found, draws=DRAWS, seed=DRAW_SEED):
+def monte_carlo(found, draws=DRAWS, seed=DRAW_SEED, amplitude_v=TONE_V, frequency_hz=TONE_HZ,
+                threshold_v=THRESHOLD_V):
     rng = np.random.default_rng(seed)
     drawn = filter_of(found, drawn_sides(found, rng, draws))
     mean, sigma = np.mean(found.comparator), np.std(found.comparator, ddof=1)
     trips = rng.normal(mean, sigma, draws)
-    result = model.calibrate(drawn, trips, amplitude_v=TONE_V, frequency_hz=TONE_HZ)
+    # OTA2's input offset stands at the bandpass output as a DC offset, which the comparator reads as
+    # a trip error of either sign. OTA1's offset moves only the lowpass output.
+    offsets = rng.normal(0, np.std(found.ota_offsets[:, 1], ddof=1), draws)
+    result = model.calibrate(drawn, trips + offsets, amplitude_v=amplitude_v, frequency_hz=frequency_hz,
+                             threshold_v=threshold_v)
     peak_hz, peak_db = model.peak_gain(drawn, result.code)
     f0, q, _ = model.natural_frequency(drawn, result.code)
     return {
         "code": result.code, "cal_low": result.cal_low, "cal_high": result.cal_high, "trip": trips,
+        "offset": offsets,
         "peak_hz": peak_hz, "peak_db": peak_db, "f0": f0, "q": q,
     }
 
@@ -135,9 +145,8 @@ def figures(corner, found, draws):
         integrate1=found.ota["noise1_p2"], integrate2=found.ota["noise2_p1"],
         hold1_band=found.ota["noise1_p1_band"]))
 
-    inside = np.abs(draws["peak_db"] - TARGET_DB) <= TOLERANCE_DB
     result = {
-        "cal_yield_pct": 100 * np.mean(inside),
+        "cal_yield_pct": calibrated_yield(draws),
         "f0_khz": f0 / 1e3,
         "q": q,
         "gain_code2_db": float(model.gain_db(nominal, 2, TONE_HZ)),
@@ -182,6 +191,9 @@ def figures(corner, found, draws):
         "comp_samples": len(found.comparator),
         "comp_mean_mv": 1e3 * np.mean(found.comparator),
         "comp_sigma_mv": 1e3 * np.std(found.comparator, ddof=1),
+        "ota_offset_samples": len(found.ota_offsets),
+        "ota1_offset_sigma_mv": 1e3 * np.std(found.ota_offsets[:, 0], ddof=1),
+        "ota2_offset_sigma_mv": 1e3 * np.std(found.ota_offsets[:, 1], ddof=1),
     })
     return result
 
@@ -189,10 +201,12 @@ def figures(corner, found, draws):
 def write_draws(path, draws):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["draw", "code", "cal_low", "cal_high", "trip_mv", "peak_db", "peak_khz", "f0_khz", "q"])
+        writer.writerow(["draw", "code", "cal_low", "cal_high", "trip_mv", "offset_mv", "peak_db", "peak_khz",
+                         "f0_khz", "q"])
         for index in range(len(draws["code"])):
             writer.writerow([index, int(draws["code"][index]), int(draws["cal_low"][index]),
                              int(draws["cal_high"][index]), f"{1e3 * draws['trip'][index]:.4f}",
+                             f"{1e3 * draws['offset'][index]:.4f}",
                              f"{draws['peak_db'][index]:.4f}", f"{draws['peak_hz'][index] / 1e3:.4f}",
                              f"{draws['f0'][index] / 1e3:.4f}", f"{draws['q'][index]:.4f}"])
 
@@ -209,9 +223,23 @@ def write_response(path, found, code):
             writer.writerow([f"{value:.4f}" for value in row])
 
 
+def read_blocks(path):
+    """Blocks as write_blocks left them in a model run's folder."""
+    with open(path) as handle:
+        record = json.load(handle)
+    record["comparator"] = np.array(record["comparator"])
+    record["ota_offsets"] = np.array(record["ota_offsets"]).reshape(-1, 2)
+    return Blocks(**record)
+
+
+def calibrated_yield(draws):
+    return 100 * np.mean(np.abs(draws["peak_db"] - TARGET_DB) <= TOLERANCE_DB)
+
+
 def write_blocks(path, found):
     record = dataclasses.asdict(found)
     record["comparator"] = list(map(float, found.comparator))
+    record["ota_offsets"] = [list(map(float, row)) for row in found.ota_offsets]
     with open(path, "w") as handle:
         json.dump(record, handle, indent=1)
 

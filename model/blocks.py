@@ -12,6 +12,8 @@ import numpy as np
 CODES = 16
 COMPARATOR_SEED = 7100
 COMPARATOR_WORKERS = 4
+OTA_OFFSET_SEED = 7200
+OTA_OFFSET_LIMIT_V = 0.05
 THRESHOLD_V = 0.4
 
 
@@ -629,12 +631,8 @@ def ota_noise_power(path, ota):
 
 # comparator over mismatch
 
-def comparator_trip(corner, seed, signal_cm_v, span_v=0.012, steps=9):
-    """Trip error (V) at the 400 mV threshold of one mismatch sample, by a binary search over short runs.
-
-    The header is copied with mismatch on and the sample's own seed. The signal sits at signal_cm_v from
-    vcm, as the OTA1 output does, and the threshold is centred on vcm.
-    """
+def mismatch_header(corner, seed):
+    """A copy of the corner's header with mismatch on and its own seed."""
     text = open(corner.header).read()
     text, switches = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", text,
                              flags=re.MULTILINE | re.IGNORECASE)
@@ -645,7 +643,78 @@ def comparator_trip(corner, seed, signal_cm_v, span_v=0.012, steps=9):
     header = os.path.join(corner.folder, f"header_mm{seed}.spice")
     with open(header, "w") as handle:
         handle.write(text)
+    return header
 
+
+def ota_offset(corner, seed):
+    """Differential input offsets (V) of OTA1 in p2 and OTA2 in p1, both integrating, of one mismatch sample.
+
+    Each OTA is closed in unity gain around vdd/4 by the DC paths of the ota bench, so its output
+    difference is its input offset to within one part in its gain.
+    """
+    deck = f"""pocband model, OTA input offsets of mismatch sample {seed}
+{includes(corner, mismatch_header(corner, seed))}
+vdd vdd 0 {{vdd}}
+vsel sel 0 0
+bp1 p1s 0 v = v(vdd)*v(sel)
+bp1b p1bs 0 v = v(vdd)*(1-v(sel))
+bp2 p2s 0 v = v(vdd)*(1-v(sel))
+bp2b p2bs 0 v = v(vdd)*v(sel)
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp1e p1s p1e 100
+rp2e p2s p2e 100
+xbias vdd 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
+xota1 vdd 0 g1n g1p bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
+xota2 vdd 0 g2n g2p lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
+bg1p g1p 0 v = v(vdd)/4 + (v(bpp) - v(bpn))/2
+bg1n g1n 0 v = v(vdd)/4 - (v(bpp) - v(bpn))/2
+bg2p g2p 0 v = v(vdd)/4 + (v(lpp) - v(lpn))/2
+bg2n g2n 0 v = v(vdd)/4 - (v(lpp) - v(lpn))/2
+bcm1 cm1 0 v = max(0, v(vbn) + (v(bpp) + v(bpn))/2 - v(vcm))
+lcm1 cm1 xota1.cmfb 1e9
+bcm2 cm2 0 v = max(0, v(vbn) + (v(lpp) + v(lpn))/2 - v(vcm))
+lcm2 cm2 xota2.cmfb 1e9
+.control
+set num_threads=1
+set numdgt=12
+* made before the first analysis, so that the second plot sees the first offset
+let offset1 = 0
+let offset2 = 0
+op
+let offset1 = v(bpp) - v(bpn)
+alter vsel dc = 1
+op
+let offset2 = v(lpp) - v(lpn)
+{print_lines(["offset1", "offset2"])}.endc
+.end
+"""
+    values = run_deck(corner.folder, f"otaoffset{seed}", deck, ["offset1", "offset2"])
+    for name, value in values.items():
+        if not abs(value) < OTA_OFFSET_LIMIT_V:
+            raise BlockError(f"ota offset sample {seed}: {name} = {value} V, the loop did not close")
+    return values["offset1"], values["offset2"]
+
+
+def ota_offsets(corner, samples):
+    """Input offsets (V) of both OTAs over samples fixed-seed mismatch samples, one row a sample."""
+    if samples < 2:
+        raise BlockError("the OTA offset spread needs at least two samples")
+    seeds = [OTA_OFFSET_SEED + index for index in range(samples)]
+    with ThreadPoolExecutor(max_workers=COMPARATOR_WORKERS) as pool:
+        offsets = list(pool.map(lambda seed: ota_offset(corner, seed), seeds))
+    return np.array(offsets)
+
+
+def comparator_trip(corner, seed, signal_cm_v, span_v=0.012, steps=9):
+    """Trip error (V) at the 400 mV threshold of one mismatch sample, by a binary search over short runs.
+
+    The header is copied with mismatch on and the sample's own seed. The signal sits at signal_cm_v from
+    vcm, as the OTA1 output does, and the threshold is centred on vcm.
+    """
+    header = mismatch_header(corner, seed)
     deck = f"""pocband model, comparator trip error of mismatch sample {seed}
 {includes(corner, header)}
 .param dv = 0

@@ -26,13 +26,6 @@ xdbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.85 ad=0.44 as=0.44
 xpbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.7 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ centred for 0.3 v of swing
 
-* wire loads of the lines to both otas, 400 um of met2 at 0.12 ff/um
-cwvbn vbn vss 48f
-cwvbp vbp vss 48f
-cwvbpc vbpc vss 48f
-cwvbnc vbnc vss 48f
-cwvcm vcm vss 48f
-
 * decoupling
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20

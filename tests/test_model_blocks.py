@@ -172,3 +172,15 @@ def test_bench_fails_without_its_corner(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         bench.main()
     assert stop.value.code == 1
+
+
+def test_ota_offset_header_needs_mismatch_switch(tmp_path):
+    corner = blocks.Corner.from_environment(environment(tmp_path))
+    with pytest.raises(blocks.BlockError, match="MC_MM_SWITCH"):
+        blocks.ota_offset(corner, 1)
+
+
+def test_ota_offsets_need_two_samples(tmp_path):
+    corner = blocks.Corner.from_environment(environment(tmp_path))
+    with pytest.raises(blocks.BlockError, match="two samples"):
+        blocks.ota_offsets(corner, 1)
