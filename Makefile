@@ -66,7 +66,8 @@ tolerance: all layout
 	for corner in $(TOLERANCE_CORNERS); do echo "## $$corner"; echo; \
 	  $(PYTHON) model/tolerance.py build/tolerance/spec/model/$$corner || exit 1; echo; done
 
-# the short benches at every combination of the specification's ranges, outside CI
+# the short benches at every combination of the specification's ranges, outside CI; a missed row
+# is recorded in the tables, a bench that does not finish stops the sweep
 SWEEP_BENCHES := ota swing clock switch
 SWEEP_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach v,1v62 1v98,$(foreach t,m40c 85c,$(foreach r,rclow rchigh,$(p)_$(v)_$(t)_$(r)))))
 SWEEP_CORES ?= 6
@@ -83,7 +84,8 @@ build/sweep/sweep.toml: signoff/pocband.toml
 sweep: all layout build/sweep/sweep.toml
 	for bench in $(SWEEP_BENCHES); do \
 	  signoff sim build/sweep/sweep.toml $$bench --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
-	    --samples 0 -j $(SWEEP_CORES) --out build/sweep/$$bench > build/sweep/$$bench.log || exit 1; \
+	    --samples 0 -j $(SWEEP_CORES) --out build/sweep/$$bench > build/sweep/$$bench.log; \
+	  grep -q '^Not a sign-off' build/sweep/$$bench.log || { echo "sweep: $$bench did not finish" >&2; exit 1; }; \
 	done
 	for bench in $(SWEEP_BENCHES); do echo "### $$bench"; echo; cat build/sweep/$$bench/spec/table.md; echo; done
 

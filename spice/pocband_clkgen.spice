@@ -63,18 +63,18 @@ xm2en p2 m2k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xm2ep p2 m2k vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * non-overlap delays, from each main phase back to the other nor
-xf1an f1a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1ap f1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf1r f1a f1r vss sky130_fd_pr__res_high_po_0p35 l=9 $ non-overlap, 2 to 5 ns with the full switch load
+xf1an f1a p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xf1ap f1a p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xf1r f1a f1r vss sky130_fd_pr__res_high_po_0p35 l=9 $ non-overlap, 2 to 5 ns with the full switch load and the drawn wiring
 xf1c f1r vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xf1bn f1 f1r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1bp f1 f1r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf2an f2a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2ap f2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xf1bn f1 f1r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xf1bp f1 f1r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xf2an f2a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xf2ap f2a p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xf2r f2a f2r vss sky130_fd_pr__res_high_po_0p35 l=9
 xf2c f2r vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xf2bn f2 f2r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2bp f2 f2r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xf2bn f2 f2r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xf2bp f2 f2r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * comparator strobe, p1 and p1 delayed and cmp_en
 xs1n sda p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,14 +91,5 @@ xsap2 pcb sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xsap3 pcb cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsdn pc pcb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsdp pc pcb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads, 0.3 um met2 at 0.08 fF/um (17.5 aF/um2 and 37.8 aF/um an edge)
-cwp1 p1 vss 24f $ 300 um at 0.08 fF/um, across the core to both otas and the comparator
-cwp1b p1b vss 24f $ 300 um at 0.08 fF/um
-cwp2 p2 vss 24f $ 300 um at 0.08 fF/um
-cwp2b p2b vss 24f $ 300 um at 0.08 fF/um
-cwp1e p1e vss 24f $ 300 um at 0.08 fF/um
-cwp2e p2e vss 24f $ 300 um at 0.08 fF/um
-cwpc pc vss 12f $ 150 um at 0.08 fF/um, to the comparator
 
 .ends pocband_clkgen
