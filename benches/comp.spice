@@ -43,6 +43,10 @@ ren en_src en 200
 
 xdut vdd vss inp inn thp thn vcm p1 p2 pc en out pocband_comp
 
+* 1 in a mismatch sample, whose rows need only the centred and the wake-up trip points
+vsample sample 0 {MC_MM_SWITCH}
+rsample sample 0 1meg
+
 * en is high from the start in most runs, so that the preamplifier is biased at the operating
 * point, and the sr latch is cleared there instead
 .ic v(xdut.q)=0
@@ -50,7 +54,7 @@ cout out 0 10f
 
 .control
 set num_threads=1
-save out pc inp vcm esp#branch vdd#branch
+save out pc inp vcm esp#branch vdd#branch sample
 
 * binary search of the trip point, first centred, then 10 mV above and below, then with en
 * raised together with the first of three strobes and the third one read
@@ -71,7 +75,14 @@ let centre = 0
 let inside = 1
 let wake_inside = 1
 let k = 0
+let mismatch = 0
 while k < 4
+  if k = 1
+    let mismatch = v(sample)[0]
+    if mismatch > 0.5
+      let k = 3
+    end
+  end
   let shift = shifts[k]
   alterparam cmshift = $&shift
   if k = 3
@@ -117,6 +128,7 @@ end
 
 * supply current over one whole cycle, en held low, then after wake-up
 let supply = v(vdd)[0]
+if mismatch < 0.5
 let overdrive = trips[0] + 0.001
 alterparam cmshift = 0
 alterparam dv = $&overdrive
@@ -145,6 +157,7 @@ meas tran x_flip when v(out)=0.5*v(vdd)[0] rise=1
 meas tran x_charge integ i(esp) from=22n to=52n
 meas tran x_inp find v(inp) at=52n
 meas tran x_vcm find v(vcm) at=52n
+end
 
 * trips to 1 uV, below the search step, so that a zero prints as zero
 let trips = floor(1e6 * trips + 0.5) / 1e6
@@ -152,12 +165,13 @@ let offset = 1000 * trips[0]
 let offset_hi = 1000 * trips[1]
 let offset_lo = 1000 * trips[2]
 let offset_wake = 1000 * trips[3]
-let decision = (x_flip - x_strobe) * 1e9
 * a trip point at the end of its span is no measurement, so no figure is printed
 if inside = 1
   echo "offset_mv = $&offset"
-  echo "offset_cmhi_mv = $&offset_hi"
-  echo "offset_cmlo_mv = $&offset_lo"
+  if mismatch < 0.5
+    echo "offset_cmhi_mv = $&offset_hi"
+    echo "offset_cmlo_mv = $&offset_lo"
+  end
 else
   echo "error: trip point outside the search span"
 end
@@ -166,10 +180,13 @@ if wake_inside = 1
 else
   echo "error: trip point after wake-up outside the search span"
 end
-echo "idle_ua = $&idle"
-echo "active_ua = $&active"
-echo "decision_ns = $&decision"
-let load = abs(x_charge / (x_inp - x_vcm)) * 1e15
-echo "input_load_ff = $&load"
+if mismatch < 0.5
+  let decision = (x_flip - x_strobe) * 1e9
+  let load = abs(x_charge / (x_inp - x_vcm)) * 1e15
+  echo "idle_ua = $&idle"
+  echo "active_ua = $&active"
+  echo "decision_ns = $&decision"
+  echo "input_load_ff = $&load"
+end
 .endc
 .end
