@@ -61,12 +61,6 @@ xrb rbs nb vss sky130_fd_pr__res_high_po_0p35 l=180 $ 4.5 ua at tt
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbo nb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cwinp inp vss 16f $ 200 um of met2 from the ota1 outputs at 0.08 fF/um
-cwinn inn vss 16f
-cwrefp refp vss 16f $ 200 um of met2 from the threshold pins at 0.08 fF/um
-cwrefn refn vss 16f
-
 * strongarm latch, oa falls when inp - inn is above refp - refn
 xlt lt pc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xli1 da pb lt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
