@@ -2,8 +2,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 begin_block pocband_bias
 
 # resistor lengths, the divider and chain may still change for power
-set unit_length 3.75
-set chain_length 60
+set unit_length 6
+set chain_length 90
 set degeneration_length 36
 
 # device cells

@@ -11,7 +11,7 @@ set fingers {
     clkgen_nfet_15 sky130_fd_pr__nfet_01v8 1.5 0.15
     clkgen_nfet_25 sky130_fd_pr__nfet_01v8 2.5 0.15
     clkgen_nfet_4 sky130_fd_pr__nfet_01v8 4 0.15
-    clkgen_nfet_gate sky130_fd_pr__nfet_01v8 3.5 2
+    clkgen_nfet_gate sky130_fd_pr__nfet_01v8 3 2
     clkgen_nfet_lvt_1 sky130_fd_pr__nfet_01v8_lvt 1 0.15
     clkgen_pfet_084 sky130_fd_pr__pfet_01v8 0.84 0.15
     clkgen_pfet_168 sky130_fd_pr__pfet_01v8 1.68 0.15
@@ -31,7 +31,8 @@ foreach {name type w l} $fingers {
 # passives
 # the strobe resistor is five 24 um segments joined in series, because Magic extracts no resistor
 # from the 0p35 generator's snake
-device clkgen_res_lead sky130_fd_pr__res_high_po_0p35 {l 25 viagl 100 viagr 100}
+set lead_length 25
+device clkgen_res_lead sky130_fd_pr__res_high_po_0p35 [list l $lead_length viagl 100 viagr 100]
 set delay_length 9
 device clkgen_res_delay sky130_fd_pr__res_high_po_0p35 [list l $delay_length viagl 100 viagr 100]
 device clkgen_res_strobe sky130_fd_pr__res_high_po_0p35 {l 24 nx 5 viagl 100 viagr 100}
@@ -235,8 +236,8 @@ foreach zone {t b} k {1 2} other {2 1} {
     set s $sign($zone)
     set ylead [expr {$s * 3.45}]
     set ydelay [expr {$s * 1.25}]
-    set xlead [expr {$lane($zone,mc) - 12.5 - 0.9975}]
-    resistor $zone clkgen_res_lead 25 $xlead $ylead a$k [expr {$xlead - 13.4975}] m${k}r $lane($zone,mc) $lane($zone,ed1)
+    set xlead [expr {$lane($zone,mc) - $lead_length / 2.0 - 0.9975}]
+    resistor $zone clkgen_res_lead $lead_length $xlead $ylead a$k [expr {$xlead - $lead_length / 2.0 - 0.9975}] m${k}r $lane($zone,mc) $lane($zone,ed1)
     set xdelay [expr {$lane($zone,fb) - $delay_length / 2.0 - 0.9975}]
     resistor $zone clkgen_res_delay $delay_length $xdelay $ydelay f${other}a [expr {$xdelay - $delay_length / 2.0 - 0.9975}] f${other}r $lane($zone,fb) $lane($zone,fa)
 

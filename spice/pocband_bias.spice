@@ -33,32 +33,32 @@ xcbpc vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * switch common-mode divider of 16 equal units, so the taps can move in steps of vdd/16
-xr1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=3.75 $ 4.69 kohm at tt, 24 ua in the chain against the sampling charge
-xr2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr8 d7 vcms vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr9 vcms d9 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr10 d9 d10 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr11 d10 d11 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr12 d11 vcmi vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr13 vcmi d13 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr14 d13 d14 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr15 d14 d15 vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xr16 d15 vss vss sky130_fd_pr__res_high_po_0p35 l=3.75
-xcvcms vcms vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pf, 165 ns with the divider
+xr1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=6 $ 7.5 kohm at tt, 15 ua in the chain against the sampling charge
+xr2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr8 d7 vcms vss sky130_fd_pr__res_high_po_0p35 l=6
+xr9 vcms d9 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr10 d9 d10 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr11 d10 d11 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr12 d11 vcmi vss sky130_fd_pr__res_high_po_0p35 l=6
+xr13 vcmi d13 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr14 d13 d14 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr15 d14 d15 vss sky130_fd_pr__res_high_po_0p35 l=6
+xr16 d15 vss vss sky130_fd_pr__res_high_po_0p35 l=6
+xcvcms vcms vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 $ 11 pf, about 260 ns with the divider
 xcvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * common-mode reference for the feedback loops and the comparator
 * the sampling capacitors dump several pF of common-mode charge into vcms every cycle, and a feedback
 * reference on that node lets the output common modes drag their own target, so vcm has its own chain
-xq1 vdd q1 vss sky130_fd_pr__res_high_po_0p35 l=60 $ 60 kohm, 7.5 ua in the chain
-xq2 q1 vcm vss sky130_fd_pr__res_high_po_0p35 l=60
-xq3 vcm q3 vss sky130_fd_pr__res_high_po_0p35 l=60
-xq4 q3 vss vss sky130_fd_pr__res_high_po_0p35 l=60
+xq1 vdd q1 vss sky130_fd_pr__res_high_po_0p35 l=90 $ 90 kohm, 5 ua in the chain
+xq2 q1 vcm vss sky130_fd_pr__res_high_po_0p35 l=90
+xq3 vcm q3 vss sky130_fd_pr__res_high_po_0p35 l=90
+xq4 q3 vss vss sky130_fd_pr__res_high_po_0p35 l=90
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pf against the feedback sampling caps
 
 .ends pocband_bias

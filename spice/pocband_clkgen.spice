@@ -35,7 +35,7 @@ xm1r a1 m1r vss sky130_fd_pr__res_high_po_0p35 l=25 $ early-phase lead, 1 to 2 n
 * the lead capacitors are nfet gates, because a mim moves with the resistor over the res and cap
 * corners and spread the lead 2:1. The node falls from vdd at the lead edge, so the gate is inverted
 * down to the trip point of the next stage.
-xm1c vss m1r vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ about 56 fF in inversion
+xm1c vss m1r vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 48 fF in inversion, the drawn wiring adds about 15 fF
 * the first stage is lvt, because standard devices at ss 1.62 v -40 c are both nearly off over a
 * third of the supply and stretch the lead on the slow rc edge
 xm1bn m1y m1r vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,7 +50,7 @@ xm1en p1 m1k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xm1ep p1 m1k vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 xm2r a2 m2r vss sky130_fd_pr__res_high_po_0p35 l=25
-xm2c vss m2r vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm2c vss m2r vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2bn m2y m2r vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2bp m2y m2r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2cn m2z m2y vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
