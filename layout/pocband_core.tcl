@@ -311,6 +311,14 @@ foreach block {n s} own {p n} other {n p} s {1 -1} {
     set size [expr {$capwidth(load) + 1.86}]
     capacitor $block load [expr {$x - $size / 2.0}] [expr {$s * ($arraytop - 0.4 - $caplength(load) / 2.0)}] lp$own vss
 
+    # the bandpass loads sit below the row, each placed so that its two stubs rise through gaps
+    # between the trim units, which the mirrored south row has in other places
+    set bandpass(n) {-162.9 -111.6}
+    set bandpass(s) {-173.62 -122.32}
+    foreach centre $bandpass($block) {
+        capacitor $block load $centre [expr {$s * ($arraytop - 16 - $caplength(load) / 2.0)}] bp$own vss
+    }
+
     # switch groups above the capacitors they serve, the virtual-ground pairs of cin and cs2 side
     # by side
     foreach k {0 1 2 3} {

@@ -155,4 +155,15 @@ xb3dpn vcm t3 b3ln vdd sky130_fd_pr__pfet_01v8_lvt w={wp_sm} l=0.35 ad={0.29*wp_
 xclpp lpp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf
 xclpn lpn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
+* integrator 1 hold-phase compensation
+* in p1 only c1 and the input capacitance close the loop of OTA1, and with the comparator as its only
+* other load the margin fell to 59 deg at ss 1.98 v -40 c with res and cap low. 0.4 pf on each
+* bandpass output brings it to 65 deg there and costs integrator 1 about 2 ns of settling at ss.
+* the margin also counts on the drawn array's own 0.5 pf from the bandpass nets to vss, so the
+* schematic core alone reads about 49 deg there
+xcbpp1 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf
+xcbpp2 bpp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcbpn1 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcbpn2 bpn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
 .ends pocband_core
