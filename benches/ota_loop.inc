@@ -47,6 +47,10 @@ lgrefn xcomp.grefn xcomp.pa 1e9
 lgrefp xcomp.grefp xcomp.pb 1e9
 lginn xcomp.ginn xcomp.pb 1e9
 
+* the sense nodes of the feedback float between their switches, and at ff 1.62 V -40 C the operating
+* point failed without a path to ground. 1 Tohm at every node moves no figure
+.options rshunt=1e12
+
 * loop probes, gate side a*, core side g*
 vt1p a1p g1n dc 0 ac 0
 vt1n a1n g1p dc 0 ac 0

@@ -410,8 +410,8 @@ Review of the landed design
 ---------------------------
 
 The landed design was read by a reviewer who had no part in it, from the specification, the plan,
-the results, the six netlists and the benches. Its case 37 is taken up here. Cases 35, 36 and 38 to
-40 are not yet mended and stand outside this table.
+the results, the six netlists and the benches. Its cases are numbered after the rows above. Figures
+come from the runs named in the last column, on the extracted netlists of every block but the OTA.
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +422,30 @@ the results, the six netlists and the benches. Its case 37 is taken up here. Cas
      - Severity
      - Fix
      - Covered by
+   * - 35
+     - Power passes only with the comparator off and the logic left out. The comparator draws
+       67.6 uA when enabled, so the whole circuit drew about 2.07 mW through every window of a
+       calibration, and the logic's own power was in no figure.
+     - high
+     - The comparator's reference runs at about 4.5 uA and each preamplifier tail at half of it,
+       with longer load resistors (13.4 uA active on the schematic, 16.5 uA drawn). The logic's
+       clock tree is built of clkbuf_2 cells in place of clkbuf_16. The flow reports the logic's
+       power at the typical library, and two goals add it to the filtering and the calibrating
+       power.
+     - ``cm`` bench figure ``power_mw`` in row ``power_calibrating``; ``flow`` figure
+       ``power_mw`` in row ``logic_power``; goals ``power_filtering_total_mw`` and
+       ``power_calibrating_total_mw``.
+   * - 36
+     - The ota bench loaded each bandpass output with 100 fF for the comparator, which presents 9
+       to 15 fF, and so overstated OTA1's hold-phase margin. With the comparator itself the margin
+       fell to 59.2 deg at ss_1v98_m40c_rclow (corner sweep).
+     - high
+     - The ota, swing and settle benches carry the comparator itself. The ota and swing decks
+       share one body (``benches/ota_loop.inc``), and ``tools/ota_read.py`` picks the worst of
+       loads and phases with unit tests. The core puts 0.4 pF on each bandpass output for OTA1's
+       hold phase, as it puts 0.2 pF on each lowpass output for OTA2's.
+     - ``ota`` and ``swing`` benches, rows ``ota1_pm`` and ``ota2_pm``; corner sweep
+       (``make sweep``) in ``doc/crossings.md``; ``settle`` bench at ss_1v62_m40c.
    * - 37
      - The output common mode of the clocked circuit is set by switch charge, which the ota bench
        cannot see. The sink-side feedback switches near vbn are transmission gates whose pfet
@@ -435,6 +459,29 @@ the results, the six netlists and the benches. Its case 37 is taken up here. Cas
        is -6.3 to +6.6 mV over the three corners and -8.9 to +9.7 mV with the seven crossings.
      - ``cm`` bench, rows ``ota1_cm_clocked_p1``, ``ota1_cm_clocked_p2``, ``ota2_cm_clocked_p1``
        and ``ota2_cm_clocked_p2``; ``doc/crossings.md``.
+   * - 38
+     - The comparator's wake-up row could not fail, because it ran without mismatch and a
+       symmetric circuit trips exactly at the threshold whatever the wake-up leaves.
+     - medium
+     - The wake-up row takes 30 fixed-seed mismatch samples, mean +- 3 sigma, at tt_1v80_27c and
+       ss_1v62_m40c. The samples run only the centred and the wake-up searches.
+     - ``comp`` bench, row ``comp_offset_wake``.
+   * - 39
+     - The calibration's Monte Carlo left out the OTAs' offset. OTA2's input offset stands at the
+       bandpass output as a DC offset that the comparator reads as a trip error.
+     - medium
+     - The model bench runs 16 fixed-seed mismatch samples of both OTAs in unity gain at each
+       corner and adds a draw of OTA2's offset to every draw's trip error.
+     - ``model`` bench figures ``ota1_offset_sigma_mv`` and ``ota2_offset_sigma_mv``, row
+       ``peak_gain_yield``.
+   * - 40
+     - The calibration tone's tolerance was stated nowhere.
+     - medium
+     - ``make tolerance`` reruns the model's 200 draws at each corner with the tone frequency, the
+       tone amplitude or the threshold moved in steps of 0.1 %, and the datasheet gives the range
+       over which the yield row holds, with the advice to derive the tone from the filter's clock.
+     - ``make tolerance`` (``model/tolerance.py``, unit tests in ``tests/test_tolerance.py``);
+       datasheet, Calibration.
 
 Sixth round
 -----------
@@ -477,3 +524,42 @@ and the sink-side plate floats only in the intended intervals), in the charge on
 1 mV for the length of the lead), in start-up (within 10 mV by 3.6 us at ss_1v62_m40c, and back
 within 10 mV 4.4 us after both loops were kicked 0.8 V off), or in the load on the early phases
 (about 7 fF more on each). It did not run mismatch, the skewed process corners or an extracted OTA.
+
+Seventh round
+-------------
+
+The fix of case 36 added 0.4 pF from each bandpass output to vss in the core, beside the 0.2 pF on
+each lowpass output. The change was read by a reviewer who had no part in it, from the
+specification, the plan and the netlists of the core, the OTA, the comparator and the top level.
+The reviewer ran the ota bench at the 40 corners of the corner sweep and the settle, swing, cm and
+ring benches at ss_1v62_m40c in a copy of the project, on the extracted core and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - Integrator 1 settles in 46.21 ns at ss_1v62_m40c with the compensation, against about
+       44 ns without it. The 50 ns row holds, but the project's 45 ns margin row (stretch) is
+       missed, and this was written down nowhere.
+     - low
+     - The miss is stated in the README's design checks and in the design notes. The reviewer's
+       alternative, the same capacitors switched onto the outputs in p1 only, where the margin
+       needs them, gave 38.3 ns against 40.1 ns and 56.9 against 49.1 deg on the schematic core.
+       It adds switch charge to the bandpass outputs and is not drawn or run on the extracted
+       core.
+     - ``settle`` bench, row ``settle_int1_margin`` (stretch).
+
+The reviewer also noted that OTA1's hold-phase margin at ss_1v98_m40c_rclow is 65.3 deg on the
+extracted core but 49.1 deg on the schematic core, because the drawn arrays add about 0.5 pF from
+the bandpass nets to vss; the comment beside the capacitors says so. It found no fault in the
+other margins over the 40 corners (OTA1 in p1 70.6 deg with 0.5 pF outside, both OTAs at least
+65.9 deg in every state, the common-mode loops at least 83.7 deg), the gain (at least 54.6 dB), the
+output common mode (within +- 9.8 mV at static phases), the clocked common mode at ss_1v62_m40c
+(-6.4 and -6.1 mV), the power (the capacitors draw no DC current), or f0, Q and start-up at
+ss_1v62_m40c (100.01 kHz, 15.4, 4.94 us).

@@ -66,6 +66,21 @@ proc device {name type params} {
     save $name
 }
 
+# a net's track positions, collected per channel, and met2 from a point down or up to its track;
+# each script gives track_y for its own channels
+
+proc use {channel net x} {
+    global span
+    lappend span($channel,$net) $x
+}
+
+proc drop {channel net x y} {
+    set ytrack [track_y $channel $net]
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
+    via via2 $x $ytrack
+    use $channel $net $x
+}
+
 # a port label on met3 at x y
 
 proc port_label {net x y index} {

@@ -66,20 +66,6 @@ proc track_y {channel net} {
     return [expr {$bandbottom - 0.2 - 0.8 * $i}]
 }
 
-proc use {channel net x} {
-    global span
-    lappend span($channel,$net) $x
-}
-
-# met2 from a point to its track
-
-proc drop {channel net x y} {
-    set ytrack [track_y $channel $net]
-    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
-    via via2 $x $ytrack
-    use $channel $net $x
-}
-
 # transistor with drain and source up to the north channel, gate down to the south channel
 # and body up from the left side of its guard ring
 

@@ -89,19 +89,6 @@ proc outer_y {zone index} {
     return [expr {$sign($zone) * ([pfet_edge $zone] + 1.5 + $index)}]
 }
 
-proc use {zone net x} {
-    global span
-    lappend span($zone,$net) $x
-}
-
-# m2 from y to the net's track
-proc drop {zone net x y} {
-    set ytrack [track_y $zone $net]
-    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
-    via via2 $x $ytrack
-    use $zone $net $x
-}
-
 # transistor finger with drain, source and gate on the channel side, the gate strapped on met1
 # from its pad across the channel to its own via beside the stripes, and the body from the left
 # side of the guard ring

@@ -82,20 +82,6 @@ proc track_y {half net} {
     error "no $half track for $net"
 }
 
-proc use {half net x} {
-    global span
-    lappend span($half,$net) $x
-}
-
-# met2 from y to the net's track
-
-proc drop {half net x y} {
-    set ytrack [track_y $half $net]
-    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
-    via via2 $x $ytrack
-    use $half $net $x
-}
-
 # transistor finger against the channel, drain and source on met2, the gate from the near pad to
 # a lane east of the finger, and the body from the left side of the guard ring
 

@@ -41,11 +41,6 @@ load pocband_core -silent
 
 # met3 tracks, one a net in each block
 
-proc use {block net x} {
-    global span
-    lappend span($block,$net) $x
-}
-
 proc track_y {block net} {
     global tracks sign base
     set i [lsearch -exact $tracks($block) $net]

@@ -13,6 +13,19 @@ CODES = 16
 COMPARATOR_SEED = 7100
 COMPARATOR_WORKERS = 4
 OTA_OFFSET_SEED = 7200
+
+# phases held through 100 ohm, p1 while sel is 1
+STATIC_PHASES = """bp1 p1s 0 v = v(vdd)*v(sel)
+bp1b p1bs 0 v = v(vdd)*(1-v(sel))
+bp2 p2s 0 v = v(vdd)*(1-v(sel))
+bp2b p2bs 0 v = v(vdd)*v(sel)
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp1e p1s p1e 100
+rp2e p2s p2e 100
+"""
 OTA_OFFSET_LIMIT_V = 0.05
 THRESHOLD_V = 0.4
 
@@ -507,17 +520,7 @@ vddb vddb 0 {{vdd}}
 
 * phases held through 100 ohm, p1 while sel is 1, trim code 2
 vsel sel 0 1
-bp1 p1s 0 v = v(vdd)*v(sel)
-bp1b p1bs 0 v = v(vdd)*(1-v(sel))
-bp2 p2s 0 v = v(vdd)*(1-v(sel))
-bp2b p2bs 0 v = v(vdd)*v(sel)
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp1e p1s p1e 100
-rp2e p2s p2e 100
-rtrim vdd tcode 100
+{STATIC_PHASES}rtrim vdd tcode 100
 
 * bias, core and both OTAs as at the top level
 xbias vddb 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
@@ -656,17 +659,7 @@ def ota_offset(corner, seed):
 {includes(corner, mismatch_header(corner, seed))}
 vdd vdd 0 {{vdd}}
 vsel sel 0 0
-bp1 p1s 0 v = v(vdd)*v(sel)
-bp1b p1bs 0 v = v(vdd)*(1-v(sel))
-bp2 p2s 0 v = v(vdd)*(1-v(sel))
-bp2b p2bs 0 v = v(vdd)*v(sel)
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp1e p1s p1e 100
-rp2e p2s p2e 100
-xbias vdd 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
+{STATIC_PHASES}xbias vdd 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
 xota1 vdd 0 g1n g1p bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
 xota2 vdd 0 g2n g2p lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
 bg1p g1p 0 v = v(vdd)/4 + (v(bpp) - v(bpn))/2

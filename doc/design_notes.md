@@ -85,6 +85,16 @@ samples, which ran one after the other, and the model fault reran it at two corn
 samples now run four at a time, with the same seeds and the same figures, and the bench takes 2.8
 minutes at tt_1v80_27c.
 
+**Bias current read by device name.** The bias bench read the beta multiplier's current as
+`@m.xdut.xbias.xmir2...[id]`, which an extracted bias does not have, because its devices are
+renumbered. The bench copies the drop across the degeneration resistor onto a replica of the same
+size and reads the replica's current.
+
+**Comparator load of 100 fF.** The ota, swing and settle benches loaded the bandpass outputs with 100 fF
+for the comparator, which presents 9 to 15 fF. The lighter load lowers OTA1's hold-phase margin, so the
+benches now carry the comparator itself, enabled with its latch in reset, its floating gates biased
+through 1 GH. OTA1's margin at ss_1v62_m40c fell from 62.6 to 61.4 deg (ota bench, extracted core).
+
 ## OTA and bias
 
 **Bias current falls with cold.** gm was 0.92 mS at ss_1v62_m40c with 0.56 mW an OTA at typical, because
@@ -148,6 +158,46 @@ the filter ran, because en gated only the output. A pfet switch now opens the re
 pull-down holds its gate line low while en is low, so the tails follow it off. The comp bench reads
 0.38 uA idle and 67.6 uA active at tt_1v80_27c, and the trip error at the third strobe after en rises
 matches the error with en held high (30 samples at tt_1v80_27c: sigma 1.00 and 1.05 mV).
+
+**Power over the limit while calibrating.** The whole circuit drew 2.064 mW at code 15 with the
+comparator strobing, and the logic's clock tree another 0.028 mW, against 2.0 mW (supply current of each
+block from a copy of the cm bench, tt_1v80_27c, schematic comparator). The preamplifier tails ran at twice
+a 10 uA reference, far above what a decision every 125 ns needs. The reference now runs at about 4.5 uA
+(180 um resistor) and each tail at half of it, with 225 um load resistors that keep pa and pb 0.7 V
+below vdd. The preamplifier's gain rises from about 6 to about 10, because its input devices move into
+weak inversion. The comparator draws 13.4 uA active (comp bench, tt_1v80_27c), and its trip error over
+9 mismatch samples at tt stays within +- 1.5 mV, at the third strobe after en rises too. The logic's
+clock tree was five clkbuf_16 cells for 32 flops, half the logic's power, and is now built of
+clkbuf_2 cells (0.021 mW at the typical library). Drawn, the comparator draws 16.5 uA and the clock
+generator more for its wiring, and the calibrating total came to 2.006 mW (cm bench, tt_1v80_27c, all
+but the OTA extracted). The switch divider now runs at 15 uA (units of 6 um) and the vcm chain at 5 uA
+(units of 90 um), which gives 1.965 mW while calibrating, 1.986 mW with the logic.
+
+## Drawn blocks
+
+**Non-overlap stretched by wiring.** The drawn clock generator gave 5.40 ns of non-overlap at
+ss_1v62_m40c against 5 ns (4.06 ns on its schematic). The 0.42/0.84 um inverters of the delay loop
+drove about 60 fF of NOR input and wire, which cost about 0.06 ns a fF at ss. Both inverters of each
+delay are now twice as wide, which gives 2.63 to 4.34 ns over the three corners (extracted).
+
+**Early lead stretched by wiring.** The drawn lead nodes carry about 15 fF of wire, which moves with
+the resistor and spread the lead over the corner sweep to 1.30 to 2.20 ns. The lead capacitors (nfet
+gates) are 3 um wide in place of 3.5 um, which gives 1.02 to 1.98 ns over the 40 corners
+(`doc/attempts/clock_lead_drawn-1.md` and `-2.md`). A shorter resistor moved the whole spread and
+missed at the low end.
+
+**Comparator offset from the tail wires.** The first drawing of the comparator tripped 0.20 mV off
+and moved 1.6 mV with a 10 mV threshold common mode, from 70 fF of wire on the tail nodes. The tails
+now sit beside the pairs, and the drawn comparator trips within 0.08 mV at every corner.
+
+**OTA not drawn.** The two OTA instances differ in tail and sink width (95 and 44.2 um for OTA1, 81
+and 39.5 um for OTA2), so one drawn cell cannot serve both. Either two cells are drawn, or OTA2 takes
+OTA1's sizes, which costs about 0.06 mW that the power budget does not have.
+
+**Margin row missed after the bandpass compensation.** With 0.4 pF on each bandpass output,
+integrator 1 settles in about 46 ns at ss_1v62_m40c (settle bench, extracted), inside the 50 ns
+row but over the project's 45 ns margin row (stretch). The capacitors could be switched in during
+p1 alone, where the margin needs them (design review, case 42).
 
 ## Whole circuit
 
@@ -307,6 +357,17 @@ ss_1v62_m40c instead (OTA1 37.7 dB, f0 98.80 kHz, every draw at code 15). A seco
 reverses the trim pins at the top level, which the model, measuring its trim on the core itself,
 does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c).
 
+**OTA offset left out of the draws.** OTA2's input offset stands at the bandpass output as a DC offset,
+because Cs1's charge balance holds bp against OTA2's virtual ground, and the comparator reads it as a
+trip error of either sign. The model bench runs 16 fixed-seed mismatch samples of both OTAs in unity
+gain at each corner and adds a draw of OTA2's spread to every comparator draw. OTA1's offset moves
+only the lowpass output. At tt_1v80_27c the spreads are 1.85 mV (OTA1) and 1.23 mV (OTA2), and the
+yield stays at 100 % (model bench, tt_1v80_27c, extracted core).
+
+**Vector lost between two operating points.** The OTA offset deck printed only OTA2's offset, because
+a vector made after the first `op` belongs to that plot and the second `op` starts another. Both
+vectors are made before the first analysis.
+
 ## Attempts
 
 | Row | Attempt | Record | Figure |
@@ -324,4 +385,6 @@ does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_
 | ota_cm_crossing | 1, vbn from a 1/40 replica of the OTA half | doc/attempts/ota_cm_crossing-1.md | -79 to +21 mV over nine corners (extracted core, ota), not met |
 | ota_cm_crossing | 2, 1/20 replica | doc/attempts/ota_cm_crossing-2.md | -9.7 to +21.1 mV over nine corners, not met |
 | ota_cm_crossing | 3, 1/5.4 replica in the OTA's model bins | doc/attempts/ota_cm_crossing-3.md | +1.1 to +7.4 mV over nine corners, met, but 40 uA more and about 2.02 mW, not kept |
+| clock_early_lead over the corner sweep | 1, lead resistors 21 um | doc/attempts/clock_lead_drawn-1.md | 0.979 ns at fs_1v62_m40c_rclow (extracted, clock), not met |
+| clock_early_lead over the corner sweep | 2, lead capacitors 3 um | doc/attempts/clock_lead_drawn-2.md | 1.019 to 1.981 ns over 40 corners (extracted, clock), met |
 | calibrate_transistors | 1, time-step breakpoints through the comparator strobe in the deck | doc/attempts/calibrate_transistors-1.md | code 3, no flag, 11.86 dB (extracted core, make calibrate, tt_1v80_27c; code 1 and 11.49 dB before), met |
