@@ -56,10 +56,11 @@ proc mirrored {net} {
 }
 
 # tracks from the band outwards, the matched nets nearest to it
-# nets of the east end share slots with nets that stop short of it
+# nets of the east end share slots with nets that stop short of it. vcm runs between the static
+# clr and vss, because beside p1 it took 10 fF of the phase edges and moved the output common modes
 set tracks(n) {
     ginp grefn grefp ginn pa pb ta tb oa ob db lt pc sb nb p2b
-    {plinp rbs} plrefn inp refn vcm p1 p2 p1b clr vss {} vdd
+    {plinp rbs} plrefn inp refn p1 p2 p1b clr vcm vss {} vdd
 }
 set tracks(s) {}
 foreach slot $tracks(n) {
