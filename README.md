@@ -25,95 +25,97 @@ Q, and Cin sets the peak gain at Cin/Cs2.
 
 ## Results
 
-Every figure below comes from one `make test` on a clean clone (`signoff run signoff/pocband.toml`
-and `signoff run signoff/pocband_core.toml`). The core is the netlist extracted from its layout,
-with capacitance only, and the bias, OTAs, clock generator and comparator are their schematics with
-junction areas and estimated wire loads. The Source column says which. Both configurations end at
-SIGNOFF PASS, and `signoff/pending` is empty. The output common modes hold within +- 10 mV of vcm at
-the three corners and at the seven crossing corners of `doc/crossings.md`, at static phases and in
-the clocked whole circuit at full swing. The whole-circuit calibration run of `make calibrate`,
-outside CI and made before the common-mode feedback's switches moved to the early phases, ends at
+Every figure below comes from one `make test` on a clean clone of the commit that carries this
+README's circuit (`signoff run` on `signoff/pocband.toml`, `pocband_core.toml`, `pocband_bias.toml`,
+`pocband_clkgen.toml` and `pocband_comp.toml`). The core, the bias, the clock generator and the
+comparator are the netlists extracted from their layouts, with capacitance only, and the OTA is its
+schematic with junction areas and estimated wire loads. "Extracted" in the Source column means that
+whole set; no figure yet has every block extracted, because the OTA is not drawn. The five
+configurations end at SIGNOFF PASS. `signoff/pending` holds one item, the gain at full swing, which
+misses at one corner of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit
+calibration run of `make calibrate`, outside CI and made on an earlier state of the circuit, ends at
 code 3 with neither flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet,
 calibration on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
-| f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.02 | 100.03 | extracted core |
-| Q, from the ring | | 15.47 | 15.41 | 15.42 | extracted core |
-| Start-up | at most 10 us | 4.56 | 4.81 | 4.31 | extracted core |
-| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 44.4 | | extracted core |
-| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.7 | | extracted core |
-| OTA1 DC gain | at least 50 dB | 61.1 | 61.2 | 59.5 | extracted core |
-| OTA2 DC gain | at least 50 dB | 60.8 | 60.7 | 59.3 | extracted core |
-| OTA1 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 64.5 | 62.6 | 66.4 | extracted core |
-| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.3 | 68.6 | 70.1 | extracted core |
-| OTA1 common-mode phase margin | at least 60 deg | 91.1 | 90.0 | 92.2 | extracted core |
-| OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.8 | 89.8 | extracted core |
-| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -3.23 to 3.07 | | | schematic |
-| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.68 | | | extracted core |
-| Power while filtering | at most 2.0 mW | 1.944 | | | extracted core |
+| f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.00 | 100.02 | extracted |
+| Q, from the ring | | 15.47 | 15.43 | 15.43 | extracted |
+| Start-up | at most 10 us | 4.69 | 5.31 | 4.56 | extracted |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 46.4 | | extracted |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.8 | | extracted |
+| OTA1 DC gain | at least 50 dB | 61.1 | 61.2 | 59.5 | extracted |
+| OTA2 DC gain | at least 50 dB | 60.8 | 60.7 | 59.3 | extracted |
+| OTA1 phase margin, lowest of p1, p2 and both loads, comparator on the outputs | at least 60 deg | 69.9 | 69.2 | 70.8 | extracted |
+| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.3 | 68.6 | 70.1 | extracted |
+| OTA1 common-mode phase margin | at least 60 deg | 93.2 | 93.3 | 93.6 | extracted |
+| OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.7 | 89.7 | extracted |
+| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -4.10 to 3.40 | | | extracted |
+| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.68 | | | extracted |
+| Power while filtering | at most 2.0 mW | 1.937 | | | extracted |
 | Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws | at least 99 % | 100 | 100 | 100 | model |
-| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.012 | | | extracted core and model |
+| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.016 | | | extracted and model |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| Worst setup and hold slack after routing, slow and fast libraries, 5 % derate | at least 0 ns | 97.22, 0.092 | | | OpenROAD flow |
+| Worst setup and hold slack after routing, slow and fast libraries, 5 % derate | at least 0 ns | 96.84, 0.088 | | | OpenROAD flow |
 | Routing and antenna violations | 0 | 0 | | | OpenROAD flow |
-| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 175 | 157 | 197 | model |
+| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 174 | 155 | 196 | model |
 
 Rows of the project, which gate CI like the rows above:
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
-| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.02 | 100.03 | extracted core |
-| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.40, -0.10 | -5.01, -4.66 | 3.94, 4.84 | extracted core |
-| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.45, 1.34 / 1.57, 1.75 | -6.29, -5.86 / -5.18, -4.77 | 6.61, 5.69 / 6.19, 5.68 | extracted core |
-| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.0, 59.5 | 50.5, 50.2 | extracted core |
-| Clock non-overlap | 2 to 5 ns | 2.97 | 4.26 | 2.34 | extracted core |
-| Early-phase lead, earlier and later half | 1 to 2 ns | 1.42, 1.49 | 1.53, 1.58 | 1.36, 1.40 | extracted core |
-| Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.13 / -0.19 | 0.69 / -0.72 | -0.91 / 0.81 | schematic |
-| Comparator trip error at the third strobe after en rises | within +- 9 mV | 0.00 | 0.00 | 0.00 | schematic |
-| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.93, 937.2 | 0.95, 953.1 | 0.93, 925.1 | extracted core |
-| Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.49 to 8.64 | | | extracted core |
+| Power while calibrating, code 15, comparator strobing, without the logic | at most 2.0 mW | 1.965 | | | extracted |
+| Logic power at the typical library, 8 MHz | at most 0.05 mW | 0.021 | | | OpenROAD flow |
+| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.00 | 100.02 | extracted |
+| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.40, -0.10 | -5.01, -4.66 | 3.15, 3.34 | extracted |
+| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.39, 1.41 / 1.32, 1.55 | -6.58, -5.95 / -5.31, -4.86 | 7.20, 6.64 / 6.42, 6.24 | extracted |
+| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.0, 59.5 | 50.5, 50.2 | extracted |
+| Clock non-overlap | 2 to 5 ns | 3.21 | 4.39 | 2.61 | extracted |
+| Early-phase lead, earlier and later half | 1 to 2 ns | 1.41, 1.57 | 1.49, 1.66 | 1.39, 1.49 | extracted |
+| Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.34 / -0.44 | 0.47 / -0.53 | 0.22 / -0.34 | extracted |
+| Comparator trip error at the third strobe after en rises, mean +- 3 sigma of 30 samples | within +- 9 mV | -4.19 to 3.56 | -6.04 to 5.45 | | extracted |
+| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.92, 937.0 | 0.94, 953.3 | 0.91, 925.0 | extracted |
+| Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.53 to 8.63 | | | extracted |
 | Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.05 | 100.08 | model |
 | Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.69 | | | model |
 
-Goals of the project, which also gate CI, hold the model to the transistors:
+Goals of the project, which also gate CI, hold the model to the transistors and add the logic's
+power to the whole circuit's:
 
 | Goal | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| Model f0 against ring f0 | at most 0.3 % | 0.043 | 0.035 | 0.053 |
-| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.005 | | |
+| Model f0 against ring f0 | at most 0.3 % | 0.049 | 0.051 | 0.061 |
+| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.004 | | |
+| Power while filtering, with the logic | at most 2.0 mW | 1.958 | | |
+| Power while calibrating, with the logic | at most 2.0 mW | 1.986 | | |
 
-Design targets (stretch rows, printed, gating nothing), all with the extracted core:
+Design targets (stretch rows, printed, gating nothing), all extracted:
 
 | Check | Target | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| OTA1, OTA2 phase margin at ss | at least 70 deg | | 62.6, 68.6 (both missed) | |
-| Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.52, 2.13 | 0.30, 1.01, 0.40 |
-| Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.60 | 9.95, 11.29 (missed) | 7.40, 8.05 |
-| Shorter phase | at least 55 ns | 59.2 | 57.5 | 59.9 |
-| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 44.4, 43.7 | |
+| OTA1, OTA2 phase margin at ss | at least 70 deg | | 69.2, 68.6 (both missed) | |
+| Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.51, 2.13 | 0.30, 1.01, 0.40 |
+| Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.44 | 9.96, 11.11 (missed) | 7.40, 7.90 |
+| Shorter phase | at least 55 ns | 58.9 | 57.4 | 59.5 |
+| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 46.4 (missed), 43.8 | |
 
 The ff column of the switch row and of the gain at 0.3 V a side is at 1.62 V. The phase-margin
 target, which the settling budget assumed, is missed because the cascodes are sized for the gain at
-full swing, and both integrators still settle with 11 % and 12 % margin. The power row leaves
-0.056 mW. The largest trim step misses its target at the high cap corner, and the search needs only
-positive steps. The OTA gain at ff is just under the plan's 60 dB design target (59.3 dB).
+full swing. Integrator 1 misses its own 10 % settling margin since the 0.4 pF on each bandpass output
+that keeps OTA1's hold-phase margin over 65 deg at every corner of the sweep (design review, case 42),
+and still settles with 7 % margin. The calibrating power leaves 0.014 mW with the logic. The largest
+trim step misses its target at the high cap corner, and the search needs only positive steps. The OTA
+gain at ff is just under the plan's 60 dB design target (59.3 dB).
 
-The core's own sign-off (`signoff/pocband_core.toml`) passes DRC with KLayout's deck and Magic's
-full rules, LVS and extraction, and its charge-transfer bench holds the array ratios close to
-10/127:
+The drawn blocks' own configurations (section Drawn blocks) pass DRC with KLayout's deck and Magic's
+full rules, LVS and extraction, and the row of each.
 
-| Core figure | Value |
-|---|---|
-| Area | 178,653 um2 |
-| Extracted wiring capacitance | 10,465 fF |
-| Cs1p/C2p, Cs1n/C2n against 10/127 | -0.018 to +0.038 % over the three corners |
-| Cs3p/C1n, Cs3n/C1p against 10/127 | -0.011 to +0.040 % over the three corners |
-
-CI took 33 minutes on 8 cores in its last clean-clone run. The ring runs and the comparator's 30
-mismatch samples come first, and the tone run (about 18 minutes) sets the time of the main
-configuration's rows (24 minutes). Its four planted faults take 8 minutes after it, and the core's
-own configuration 1 minute.
+CI took 39 minutes on 8 cores in its last clean-clone run, against the 30 minutes it aims at. The
+main configuration's rows took 27 minutes, because the tone run (about 14 minutes) starts only after
+the rows that the limits file lists before it have taken the cores, and its four planted faults 9
+minutes, most of it the agree bench that the trim-order fault reruns. The four drawn blocks'
+configurations take 3 minutes together. The comparator's mismatch samples now run only the searches
+that their rows read.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 
@@ -122,12 +124,47 @@ fit.
 
 ![Gain at 100 kHz](doc/tone_tt.png)
 
-## Core layout
+## Drawn blocks
 
-The core is drawn by `layout/pocband_core.tcl`, a Magic script that places the kit's device generators
-(cap_mim_m3_1 and the lvt MOS devices) at explicit positions and joins them with straight wires.
+The core, the bias, the clock generator and the comparator are drawn, each by one Magic script in
+`layout/` that places the kit's device generators at explicit positions and joins them with straight
+wires. The drawing primitives that the scripts share are in `layout/draw.tcl`. Each block brings its
+ports out on met3 at the edge that faces its neighbour, with vdd and vss on met4 rails, and each has
+a configuration of its own in `signoff/` with DRC (KLayout's deck and Magic's full rules), LVS,
+capacitance extraction and one row on the block alone. The OTA is not drawn yet: its two instances
+differ in tail and sink width, so one cell cannot serve both (design notes, OTA not drawn).
+
+| Block | Size | Area | Extracted wiring | Row of its own configuration | Figure (tt, ss, ff) |
+|---|---|---|---|---|---|
+| pocband_core | 527.7 x 338.6 um | 178,653 um2 | 10,522 fF | ratio of Cs1 and Cs3 to C2 and C1 against 10/127, within +- 0.3 % | -0.018 to +0.043 % over the four ratios |
+| pocband_bias | 427.1 x 129.4 um | 55,265 um2 | 2,060 fF | bias start with a 1 us supply ramp, at most 10 us | 0.93, 0.95, 0.92 us |
+| pocband_clkgen | 68.4 x 84.7 um | 5,790 um2 | 470 fF | non-overlap, 2 to 5 ns | 3.09, 4.19, 2.51 ns |
+| pocband_comp | 259.7 x 66.3 um | 17,220 um2 | 1,057 fF | trip error without mismatch, within +- 9 mV | -0.047, -0.016, -0.078 mV |
 
 ![Core layout](doc/layout_core.png)
+
+The bias (below) keeps the 1:4 pair of its beta multiplier common-centroid (four and one devices in
+one row, the single one in the middle), the sixteen divider units interdigitated in three groups
+about the row centre with a dummy at each end, and each decoupling capacitor beside the line it
+holds. The bias lines leave at the north edge.
+
+![Bias layout](doc/layout_bias.png)
+
+The clock generator's p1 and p2 paths are mirrored about its axis, with the lead networks and the
+non-overlap delays drawn alike and each output wired to its port over the same length as its mirror
+partner. Every port is on the east edge, which faces the core's gate tracks.
+
+![Clock generator layout](doc/layout_clkgen.png)
+
+The comparator is mirrored north to south: each preamplifier pair is split into fingers that share a
+centroid over both rows, with dummies at the row ends and the tails beside the pairs; the latch's
+halves mirror each other; the four coupling capacitors are a 2 x 2 group with each input capacitor
+diagonal to its partner. The matched nets extract within 0.01 fF of each other. The inputs and vcm
+leave at the west edge, towards OTA1's outputs.
+
+![Comparator layout](doc/layout_comp.png)
+
+The core in detail:
 
 C1 with Cs3, and C2 with Cs1, are each one array of 17 by 23 units of 8.725 um. The top half holds the
 P side and the bottom half the N side, and each half is the other turned by 180 degrees about the
@@ -147,9 +184,10 @@ left-plate track. Every port is labelled on met3 in the top cell.
 The project needs the tools of this machine: `signoff` (the sign-off command), ngspice 45 with d_cosim,
 Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A
 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages (`requirements.txt`) and any missing
-system package. `make layout` draws the core into `build/layout/` in about a second, and every
-simulation of the whole circuit or of a block with the core uses its extracted netlist.
-`make layout-plot` redraws `doc/layout_core.png` with KLayout's Python (`$PYTHON_EXE`).
+system package. `make layout` draws the four drawn blocks into `build/layout/` in a few seconds
+(`make layout-pocband_bias` draws one), and every simulation uses their extracted netlists.
+`make layout-plot` redraws `doc/layout_core.png`, `doc/layout_bias.png`, `doc/layout_clkgen.png` and
+`doc/layout_comp.png` with KLayout's Python (`$PYTHON_EXE`).
 
 Figures come from the kit's continuous models (`libs.tech/combined/continuous`), which `signoff`
 loads. Every device is also within the width bins of the kit's default binned ngspice library, so
@@ -161,7 +199,9 @@ the blocks load with either set.
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 | `make calibrate` | the whole circuit, with the extracted core, runs its own calibration at the typical corner (11,600 cycles, about three and a half hours on one core, outside CI) |
 | `make logic-bench` | the logic's testbench and reset test (seconds) |
-| `make flow` | the OpenROAD flow of the logic (about two minutes on two cores) |
+| `make flow` | the OpenROAD flow of the logic (about two minutes on two cores), printing its slack, violations and power at the typical library |
+| `make sweep` | the ota, swing, clock and switch benches at the 40 corners of the specification's ranges (about 30 minutes on six cores, outside CI; results in `doc/crossings.md`) |
+| `make tolerance` | the model bench at the three corners, then how far the tone frequency, the tone amplitude and the threshold may move with the yield row still held (about 10 minutes, outside CI; results in the datasheet) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which CI prints. `make ring` runs the ring bench at
@@ -175,11 +215,11 @@ benches through ngspice's d_cosim with Icarus.
 
 | Block | Contents | Ports |
 |---|---|---|
-| pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 7.5 uA divider for the common-mode reference vcm and a 24 uA divider for the switch levels vcms and vcmi, MIM decoupling | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
+| pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 5 uA divider for the common-mode reference vcm and a 15 uA divider for the switch levels vcms and vcmi, MIM decoupling; drawn | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
 | pocband_ota | folded cascode, pfet_01v8_lvt input pair, folding sinks on the switched-capacitor common-mode feedback against vcm, whose sink-side switches open on the early phases; parameters wtail (81 um, OTA1 95 um) and wsink (39.5 um, OTA1 44.2 um) | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e |
-| pocband_clkgen | non-overlapping phases (p1 while clk is high), early phases, comparator strobe in the second half of p1 gated by cmp_en | vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc |
-| pocband_comp | auto-zeroed four-input preamplifier, StrongARM latch and SR latch, each input coupled through a 102 fF MIM; preamplifier and reference powered down and output low while en is low | vdd vss inp inn refp refn vcm p1 p2 pc en out |
-| pocband_core | both integrators' capacitor arrays, their switches, the input trim and 0.2 pF on each lowpass output for the hold-phase margin of OTA2; drawn by `layout/pocband_core.tcl` | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
+| pocband_clkgen | non-overlapping phases (p1 while clk is high), early phases, comparator strobe in the second half of p1 gated by cmp_en; drawn | vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc |
+| pocband_comp | auto-zeroed four-input preamplifier (tails at half of a 4.5 uA reference), StrongARM latch and SR latch, each input coupled through a 102 fF MIM; preamplifier and reference powered down and output low while en is low; drawn | vdd vss inp inn refp refn vcm p1 p2 pc en out |
+| pocband_core | both integrators' capacitor arrays, their switches, the input trim, and for the hold-phase margins 0.2 pF on each lowpass output (OTA2) and 0.4 pF on each bandpass output (OTA1); drawn | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
 | pocband | top level of the blocks above (the core's vcm port is on vcms) | vdd vss inp inn outp outn thp thn clk t0 t1 t2 t3 cmp_en cmp vcm |
 | pocband_cal | SystemVerilog successive-approximation trim search (rtl/) | clk rst_n cal_start cmp trim[3:0] cmp_en cal_done cal_low cal_high |
 
@@ -202,24 +242,26 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 |---|---|---|
 | ring | whole circuit with the logic, supply ramp from 0, input step of -100 to +100 mV at 20 us, 300 cycles of ring; `tools/ring_fit.py` fits one complex pole pair to the output held late in p1 | f0_khz, q, startup_us |
 | tone | whole circuit with the logic at reset code 2, 100 kHz tone of 100 mV peak differential from the p1 edge at 12.01 us, 624 cycles; `tools/tone_read.py` takes the phasor of every tone period from the held samples and extrapolates their approach to the steady-state gain | gain_db, power_mw |
-| ota | each OTA with the real core at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2 (margins are the lowest of the phases and loads) |
-| swing | the ota bench with each output held 0.3 V from vcm; its rows run at 1.62 V | int1_gain_db, int2_gain_db and the other ota figures |
-| cm | whole circuit at code 15 with the comparator strobing, a tone that reaches the settled full swing (513 mV peak differential at tt) after 115 cycles at four times 100 mV; both output common modes against vcm over the last 64 cycles by `tools/cm_read.py` | bp_cm_p1_mv, bp_cm_p2_mv, lp_cm_p1_mv, lp_cm_p2_mv (the reading farthest from vcm), swing_mv |
-| settle | each integrator with core, clock generator and OTAs at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
+| ota | each OTA with the real core and the comparator on the bandpass outputs at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback; `benches/ota_loop.inc` is the body, and `tools/ota_read.py` picks the worst of phases and loads | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2, with each phase and load apart (int1_pm_p1_deg, int1_pm_bare_deg and the like) |
+| swing | the same body with each output held 0.3 V from vcm; its rows run at 1.62 V | int1_gain_db, int2_gain_db and the other ota figures |
+| cm | whole circuit at code 15 with the comparator strobing, a tone that reaches the settled full swing (513 mV peak differential at tt) after 115 cycles at four times 100 mV; both output common modes against vcm over the last 64 cycles by `tools/cm_read.py`, and the supply charge over the same cycles | bp_cm_p1_mv, bp_cm_p2_mv, lp_cm_p1_mv, lp_cm_p2_mv (the reading farthest from vcm), swing_mv, power_mw |
+| settle | each integrator with core, clock generator, OTAs and, on the bandpass outputs, the comparator at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
 | switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |
 | trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |
 | clock | clock generator with the core and the other gate loads; the lead is read from both halves of every left-plate gate | clk_nonoverlap_ns, clk_early_lead_ns, clk_early_lead_max_ns, clk_phase_ns, clk_strobe_rise_ns |
-| comp | binary search of the trip point at the 400 mV threshold, with the threshold common mode 10 mV above and below vcm, and at the third strobe after en rises; supply current with en low and high | offset_mv, offset_cmhi_mv, offset_cmlo_mv, offset_wake_mv, idle_ua, active_ua |
-| bias | whole circuit as the load of the bias, clock held, supply ramped from 0 in 1 us and in 1 ms; last time that the bias current lies outside 5 % of its operating point | start_1us_us, start_1ms_us, ibias_ua |
+| comp | binary search of the trip point at the 400 mV threshold, with the threshold common mode 10 mV above and below vcm, and at the third strobe after en rises; supply current with en low and high; a mismatch sample runs only the centred and wake-up searches | offset_mv, offset_cmhi_mv, offset_cmlo_mv, offset_wake_mv, idle_ua, active_ua, decision_ns, input_load_ff |
+| bias | whole circuit as the load of the bias, clock held, supply ramped from 0 in 1 us and in 1 ms; last time that the bias current, read through a replica of the degeneration resistor, lies outside 5 % of its operating point | start_1us_us, start_1ms_us, ibias_ua |
 | ratio | extracted core alone (signoff/pocband_core.toml), charge of one transfer into each held virtual ground | cs1p_err_pct, cs1n_err_pct, cs3p_err_pct, cs3n_err_pct |
-| model | `model/bench.py`: block runs at the corner (both OTAs' DC gain, input capacitance and `.noise`, the extracted core's capacitors and trim steps by charge transfer, 30 fixed-seed mismatch samples of the comparator), then 200 Monte Carlo draws of MIM unit mismatch and trip error, each calibrated by the search of `pocband_cal` and its peak found | cal_yield_pct, f0_khz, q, gain_code2_db, noise_uvrms and the block figures |
+| model | `model/bench.py`: block runs at the corner (both OTAs' DC gain, input capacitance and `.noise`, the extracted core's capacitors and trim steps by charge transfer, 30 fixed-seed mismatch samples of the comparator, 16 of both OTAs' input offset in unity gain), then 200 Monte Carlo draws of MIM unit mismatch, trip error and OTA2's offset, each calibrated by the search of `pocband_cal` and its peak found | cal_yield_pct, f0_khz, q, gain_code2_db, noise_uvrms and the block figures |
 | agree | `model/agree.py`: the whole circuit at code 2 with a tone at 100 kHz from the p1 edge at 12.01 us, 342 cycles, and the model from the same edge with its own block runs; both read at cycle 300 by `tools/amplitude_read.py` | error_db, transistor_mv, model_mv |
 | logic | `tb/pocband_cal_tb.sv` around a behavioural filter and comparator, and the reset test `tb/pocband_cal_reset_tb.sv`, in Icarus | failures, unknown_outputs |
-| flow | `flow/run_flow.py`: the stock OpenROAD flow for `pocband_cal` on sky130hd, slow and fast libraries, 5 % derate, 8 MHz; slack from OpenSTA on the routed design with its parasitics | setup_slack_ns, hold_slack_ns, violations |
+| flow | `flow/run_flow.py`: the stock OpenROAD flow for `pocband_cal` on sky130hd, slow and fast libraries, 5 % derate, 8 MHz; slack from OpenSTA on the routed design with its parasitics, and power at the typical library with OpenSTA's default activity | setup_slack_ns, hold_slack_ns, violations, power_mw |
 
 The whole-circuit decks use a charge tolerance of 0.1 pC, which halves their run time and moved f0 by
 0.008 % and the ring amplitude by 0.01 % against the default in a comparison run. The logic is a
-digital model in those runs, so its own power is not in power_mw.
+digital model in those runs, so its own power is not in power_mw. The flow reports it at the
+typical library, and two goals add it to the power while filtering (tone bench) and while
+calibrating (cm bench).
 
 ## Calibration
 
@@ -244,7 +286,7 @@ The code after reset is 2 (392 fF), the code nearest the nominal 393 fF. A searc
 | model/ | behavioural model, its block runs, the model and agree benches |
 | flow/ | OpenROAD configuration, constraints and script of the logic |
 | tools/ | measurements that the benches' `meas` lines cannot make, and the plot generator |
-| layout/ | Magic Tcl script of the core and the script of its PNG |
+| layout/ | Magic Tcl script of each drawn block, their shared primitives, and the script of the PNGs |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | datasheet, design review table, design notes, attempt records, PNG plots |
 | tests/ | unit tests of the measurements and the model, with their cases, and the planted faults |

@@ -9,8 +9,9 @@ run on transistors at the typical corner ends at the model's code with 11.86 dB 
 transistors).
 
 The filter is a state-variable biquad of two stray-insensitive integrators with folded-cascode OTAs and
-switched-capacitor common-mode feedback. The analog blocks are hand-written SPICE subcircuits, the
-capacitor core is drawn, and the calibration logic is synthesisable SystemVerilog.
+switched-capacitor common-mode feedback. The analog blocks are hand-written SPICE subcircuits; the
+capacitor core, the bias, the clock generator and the comparator are drawn, the OTA not yet; and the
+calibration logic is synthesisable SystemVerilog.
 
 ## Features
 
@@ -20,7 +21,8 @@ capacitor core is drawn, and the calibration logic is synthesisable SystemVerilo
 - Calibration against a 400 mV peak differential threshold in about 1.1 ms (8,715 clock cycles), or
   1.4 ms (10,893 cycles) with the fifth trial, with end-stop flags
 - Four-input auto-zeroed StrongARM comparator, powered down outside calibration
-- 1.944 mW at 1.8 V and 27 C while filtering
+- 1.937 mW at 1.8 V and 27 C while filtering and 1.965 mW while calibrating, 1.986 mW with the
+  calibration logic
 - Supply 1.62 to 1.98 V, -40 to 85 C
 
 ## Pins
@@ -73,46 +75,57 @@ the Results section of the README. Min and max are taken over the three corners 
 tt_1v80_27c (typical, 1.8 V, 27 C), ss_1v62_m40c (slow, 1.62 V, -40 C, resistors and capacitors high)
 and ff_1v98_85c (fast, 1.98 V, 85 C, resistors and capacitors low), and typ is the typical corner. A
 figure held at one corner only is given in the column of that corner. Sources are the whole circuit on
-transistors with the extracted core (extracted), a block schematic (schematic), the behavioural model
+transistors with the extracted core, bias, clock generator and comparator and the OTA's schematic
+(extracted), a block schematic (schematic), the behavioural model
 with its parameters from block runs at the same corner (model), and the logic in Icarus or the
 OpenROAD flow.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Centre frequency f0 | ring after an input step | 100.02 | 100.04 | 100.04 | 98 to 102 | kHz | extracted |
-| Q | ring after an input step | 15.41 | 15.47 | 15.47 | | | extracted |
+| Centre frequency f0 | ring after an input step | 100.00 | 100.04 | 100.04 | 98 to 102 | kHz | extracted |
+| Q | ring after an input step | 15.43 | 15.47 | 15.47 | | | extracted |
 | Gain at 100 kHz before calibration | code 2 | | 11.68 | | 10.0 to 12.3 | dB | extracted |
-| Peak gain after calibration | 200 draws at each corner | 11.78 | | 12.09 | 12.0 +- 0.4 | dB | model |
+| Peak gain after calibration | 200 draws at each corner | 11.78 | | 12.08 | 12.0 +- 0.4 | dB | model |
 | Draws within 12.0 +- 0.4 dB | 200 draws at each corner | 100 | 100 | 100 | at least 99 | % | model |
 | Code after calibration | nominal draw | 3 | 3 | 4 | | | model |
-| Output noise | 10 kHz to 1 MHz, differential, estimate | 157 | 175 | 197 | 200 (aim) | uVrms | model |
-| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.012 | | at most 0.3 | dB | extracted and model |
-| Start-up | bias and output common modes settled | 4.31 | 4.56 | 4.81 | at most 10 | us | extracted |
-| Supply power | filtering, comparator off | | 1.944 | | at most 2.0 | mW | extracted |
-| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step | | | 44.4 | at most 50 | ns | extracted |
-| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step | | | 43.7 | at most 50 | ns | extracted |
+| Output noise | 10 kHz to 1 MHz, differential, estimate | 155 | 174 | 196 | 200 (aim) | uVrms | model |
+| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.016 | | at most 0.3 | dB | extracted and model |
+| Start-up | bias and output common modes settled | 4.56 | 4.69 | 5.31 | at most 10 | us | extracted |
+| Supply power | filtering, comparator off, without the logic | | 1.937 | | at most 2.0 | mW | extracted |
+| Supply power | calibrating at code 15, comparator strobing, without the logic | | 1.965 | | at most 2.0 | mW | extracted |
+| Logic power | typical library, 8 MHz, default activity | | 0.021 | | | mW | OpenROAD flow |
+| Supply power with the logic | filtering, calibrating | | 1.958, 1.986 | | at most 2.0 | mW | extracted and OpenROAD flow |
+| Comparator supply current | en high, en low | 11.9, 1.5 | 16.5, 1.7 | 21.9, 2.2 | | uA | extracted |
+| Comparator decision time | 1 mV over the trip point | 2.6 | 3.4 | 5.7 | 10 (budget) | ns | extracted |
+| Comparator input load | each input | 19.7 | 19.8 | 20.1 | 100 (budget) | fF | extracted |
+| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step | | | 46.4 | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step | | | 43.8 | at most 50 | ns | extracted |
 | OTA1 DC gain | | 59.5 | 61.1 | 61.2 | at least 50 | dB | extracted |
 | OTA2 DC gain | | 59.3 | 60.8 | 60.8 | at least 50 | dB | extracted |
 | OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 50.5, 50.2 | | 60.0, 59.5 | at least 50 | dB | extracted |
-| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 62.6 | 64.5 | 66.4 | at least 60 | deg | extracted |
+| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF, comparator on the outputs | 69.2 | 69.9 | 70.8 | at least 60 | deg | extracted |
 | OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 68.6 | 69.3 | 70.1 | at least 60 | deg | extracted |
-| OTA1 common-mode phase margin | | 90.0 | 91.1 | 92.2 | at least 60 | deg | extracted |
-| OTA2 common-mode phase margin | | 84.8 | 88.3 | 89.8 | at least 60 | deg | extracted |
-| Output common mode against vcm, static phases | OTA1, OTA2 | -5.01, -4.66 | -0.40, -0.10 | 3.94, 4.84 | +- 10 | mV | extracted |
-| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -6.29, -5.86 | 1.57, 1.75 | 6.61, 5.69 | +- 10 | mV | extracted |
-| Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -3.23 | | 3.07 | +- 9 | mV | schematic |
-| Smallest step between codes | | 7.40 | 8.58 | 9.95 | | fF | extracted |
-| Largest step between codes | | 8.05 | 9.60 | 11.29 | | fF | extracted |
-| Smallest step between codes | 30 mismatch samples | 8.49 | | | at least 1 | fF | extracted |
-| Clock non-overlap | | 2.34 | 2.97 | 4.26 | 2 to 5 | ns | extracted |
-| Early-phase lead | both halves of every left-plate gate | 1.36 | 1.42 | 1.58 | 1 to 2 | ns | extracted |
+| OTA1 common-mode phase margin | | 93.2 | 93.2 | 93.6 | at least 60 | deg | extracted |
+| OTA2 common-mode phase margin | | 84.7 | 88.3 | 89.7 | at least 60 | deg | extracted |
+| OTA input offset | sigma of 16 samples, OTA1, OTA2 | 1.81, 1.16 | 1.85, 1.22 | 1.91, 1.29 | | mV | schematic |
+| Output common mode against vcm, static phases | OTA1, OTA2 | -5.01, -4.66 | -0.40, -0.10 | 3.15, 3.34 | +- 10 | mV | extracted |
+| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -6.58, -5.95 | 1.39, 1.55 | 7.20, 6.64 | +- 10 | mV | extracted |
+| Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -4.10 | | 3.40 | +- 9 | mV | extracted |
+| Comparator trip error at the third strobe after en rises | mean +- 3 sigma, 30 samples at tt and ss | -6.04 | | 5.45 | +- 9 | mV | extracted |
+| Smallest step between codes | | 7.40 | 8.58 | 9.96 | | fF | extracted |
+| Largest step between codes | | 7.90 | 9.44 | 11.11 | | fF | extracted |
+| Smallest step between codes | 30 mismatch samples | 8.53 | | | at least 1 | fF | extracted |
+| Clock non-overlap | | 2.61 | 3.21 | 4.39 | 2 to 5 | ns | extracted |
+| Early-phase lead | both halves of every left-plate gate | 1.39 | 1.41 | 1.66 | 1 to 2 | ns | extracted |
 | Logic, failed checks and unknown outputs after reset | | | 0, 0 | | 0 | | Icarus |
-| Logic, worst setup and hold slack | slow and fast libraries, 5 % derate | | 97.2, 0.092 | | at least 0 | ns | OpenROAD flow |
+| Logic, worst setup and hold slack | slow and fast libraries, 5 % derate | | 96.8, 0.088 | | at least 0 | ns | OpenROAD flow |
 | Logic, routing and antenna violations | after routing | | 0 | | 0 | | OpenROAD flow |
 
 The model figures at the three corners come from its own block runs in the same signoff run: both
 OTAs' DC gain and input capacitance, the extracted core's capacitors by charge transfer, the trim
-steps, 30 mismatch samples of the comparator's trip error and each OTA's output noise from `.noise`.
+steps, 30 mismatch samples of the comparator's trip error, 16 of each OTA's input offset, and each
+OTA's output noise from `.noise`. Every Monte Carlo draw carries a trip error and an offset of OTA2,
+which stands at the bandpass output as a DC offset that the comparator reads against the threshold.
 ngspice has no periodic noise analysis, so the noise is an estimate: the kT/C of every sampling
 capacitor and each OTA's noise, each shaped by its own transfer to the bandpass output.
 
@@ -176,7 +189,10 @@ phases and the sinks were widened. That change moved the tone bench's gain at co
 0.01 dB (11.68 dB before, 11.684 dB after) and the output common mode at this corner from about +13
 mV to within 1.8 mV of vcm, which at about 0.02 mV of trip error per mV of common-mode difference
 (comp bench, tt_1v80_27c) moves the comparator's decisions by well under 1 mV. The run has not been
-repeated since.
+repeated since, nor after the later changes: the comparator at a fifth of its current, 0.4 pF on each
+bandpass output, the switch divider at 15 uA, and the drawn bias, clock generator and comparator.
+The model, which follows every one of them through its block runs, still predicts code 3 at this
+corner.
 
 | Window | Code | Largest sampled output | Strobes decided above | Result |
 |---|---|---|---|---|

@@ -190,6 +190,19 @@ missed at the low end.
 and moved 1.6 mV with a 10 mV threshold common mode, from 70 fF of wire on the tail nodes. The tails
 now sit beside the pairs, and the drawn comparator trips within 0.08 mV at every corner.
 
+**Phase edges on vcm.** With the drawn comparator both output common modes read about 5.5 mV higher
+late in p2 (cm bench, tt_1v80_27c: +4.1 against -1.6 mV with the comparator on its schematic), and the
+crossing ff_1v98_m40c_rclow read 12.1 mV. The comparator's vcm track ran beside p1 and took 10.3 fF
+from it, against 3.2, 2.5 and 2.0 fF from p2, p1b and p2b, so every phase edge kicked vcm by about 3
+mV, which its 3.6 pF decoupling holds for longer than a phase. vcm now runs between clr and vss, the
+four couplings nearly cancel, and the p2 readings are 1.3 mV at tt_1v80_27c and 6.4 mV at ff_1v98_85c.
+
+**Operating point of the ota bench at ff 1.62 V -40 C.** With the drawn comparator on the bandpass
+outputs the ota and swing benches found no operating point at ff_1v62_m40c (ngspice: singular matrix at
+OTA2's feedback sense node). The sense nodes float between their switches, and a 1 Tohm shunt at every
+node (`.options rshunt`) gives them a path without moving a figure (OTA1 common mode -5.008 mV at
+ss_1v62_m40c with and without it).
+
 **OTA not drawn.** The two OTA instances differ in tail and sink width (95 and 44.2 um for OTA1, 81
 and 39.5 um for OTA2), so one drawn cell cannot serve both. Either two cells are drawn, or OTA2 takes
 OTA1's sizes, which costs about 0.06 mW that the power budget does not have.
