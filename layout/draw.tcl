@@ -66,6 +66,19 @@ proc device {name type params} {
     save $name
 }
 
+# single-finger transistor cells from a list of name, kit device, width and length, with their
+# sizes kept for placement
+
+proc fingers {list} {
+    global width length pmos
+    foreach {name type w l} $list {
+        device $name $type [list w $w l $l nf 1 viagl 100]
+        set width($name) $w
+        set length($name) $l
+        set pmos($name) [string match *pfet* $type]
+    }
+}
+
 # a net's track positions, collected per channel, and met2 from a point down or up to its track;
 # each script gives track_y for its own channels
 

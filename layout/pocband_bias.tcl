@@ -20,12 +20,7 @@ set transistors {
     bias_pfet_source sky130_fd_pr__pfet_01v8 10 1
     bias_pfet_cascode sky130_fd_pr__pfet_01v8_lvt 1.5 0.85
 }
-foreach {name type w l} $transistors {
-    device $name $type [list w $w l $l nf 1 viagl 100]
-    set width($name) $w
-    set length($name) $l
-    set pmos($name) [string match *pfet* $type]
-}
+fingers $transistors
 
 set resistors [list \
     bias_res_unit sky130_fd_pr__res_high_po_0p35 $unit_length 1.9 \

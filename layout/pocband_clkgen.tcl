@@ -21,12 +21,7 @@ set fingers {
     clkgen_pfet_4 sky130_fd_pr__pfet_01v8 4 0.15
     clkgen_pfet_lvt_3 sky130_fd_pr__pfet_01v8_lvt 3 0.35
 }
-foreach {name type w l} $fingers {
-    device $name $type [list w $w l $l nf 1 viagl 100]
-    set width($name) $w
-    set length($name) $l
-    set pmos($name) [string match *pfet* $type]
-}
+fingers $fingers
 
 # passives
 # the strobe resistor is five 24 um segments joined in series, because Magic extracts no resistor

@@ -19,12 +19,7 @@ set fingers {
     comp_pfet_lvt_084 sky130_fd_pr__pfet_01v8_lvt 0.84 0.35
     comp_pfet_lvt_2 sky130_fd_pr__pfet_01v8_lvt 2 0.35
 }
-foreach {name type w l} $fingers {
-    device $name $type [list w $w l $l nf 1 viagl 100]
-    set width($name) $w
-    set length($name) $l
-    set pmos($name) [string match *pfet* $type]
-}
+fingers $fingers
 
 # passives
 # each resistor is six equal bars joined in series on met1

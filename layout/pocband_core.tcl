@@ -13,12 +13,7 @@ set fingers {
     nfet_042 sky130_fd_pr__nfet_01v8 0.42 0.15
     pfet_084 sky130_fd_pr__pfet_01v8 0.84 0.15
 }
-foreach {name type w l} $fingers {
-    device $name $type [list w $w l $l nf 1 viagl 100]
-    set width($name) $w
-    set length($name) $l
-    set pmos($name) [string match *pfet* $type]
-}
+fingers $fingers
 
 set pitch 10.33
 set columnpitch 11.75

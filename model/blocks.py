@@ -14,6 +14,13 @@ COMPARATOR_SEED = 7100
 COMPARATOR_WORKERS = 4
 OTA_OFFSET_SEED = 7200
 
+# each OTA's common-mode feedback held at its equilibrium through 1 GH, open at the loop's frequencies
+FEEDBACK_EQUILIBRIUM = """bcm1 cm1 0 v = max(0, v(vbn) + (v(bpp) + v(bpn))/2 - v(vcm))
+lcm1 cm1 xota1.cmfb 1e9
+bcm2 cm2 0 v = max(0, v(vbn) + (v(lpp) + v(lpn))/2 - v(vcm))
+lcm2 cm2 xota2.cmfb 1e9
+"""
+
 # phases held through 100 ohm, p1 while sel is 1
 STATIC_PHASES = """bp1 p1s 0 v = v(vdd)*v(sel)
 bp1b p1bs 0 v = v(vdd)*(1-v(sel))
@@ -552,11 +559,7 @@ bsh2p sh2p 0 v = v(vdd)/4 + (v(lpp) - v(lpn))/2
 bsh2n sh2n 0 v = v(vdd)/4 - (v(lpp) - v(lpn))/2
 lsh2p sh2p g2p 1e9
 lsh2n sh2n g2n 1e9
-bcm1 cm1 0 v = max(0, v(vbn) + (v(bpp) + v(bpn))/2 - v(vcm))
-lcm1 cm1 xota1.cmfb 1e9
-bcm2 cm2 0 v = max(0, v(vbn) + (v(lpp) + v(lpn))/2 - v(vcm))
-lcm2 cm2 xota2.cmfb 1e9
-
+{FEEDBACK_EQUILIBRIUM}
 .control
 set num_threads=1
 set numdgt=12
@@ -666,11 +669,7 @@ bg1p g1p 0 v = v(vdd)/4 + (v(bpp) - v(bpn))/2
 bg1n g1n 0 v = v(vdd)/4 - (v(bpp) - v(bpn))/2
 bg2p g2p 0 v = v(vdd)/4 + (v(lpp) - v(lpn))/2
 bg2n g2n 0 v = v(vdd)/4 - (v(lpp) - v(lpn))/2
-bcm1 cm1 0 v = max(0, v(vbn) + (v(bpp) + v(bpn))/2 - v(vcm))
-lcm1 cm1 xota1.cmfb 1e9
-bcm2 cm2 0 v = max(0, v(vbn) + (v(lpp) + v(lpn))/2 - v(vcm))
-lcm2 cm2 xota2.cmfb 1e9
-.control
+{FEEDBACK_EQUILIBRIUM}.control
 set num_threads=1
 set numdgt=12
 * made before the first analysis, so that the second plot sees the first offset

@@ -65,8 +65,8 @@ Calibration logic `pocband_cal`:
 | Input amplitude | | | 100 | mV peak differential |
 | Source resistance | | 1 | | kOhm a side |
 | Output load | | | 0.5 | pF a side |
-| Calibration tone | | 100 kHz +- 0.7 %, 100 mV +- 2.5 % | | peak differential |
-| Calibration threshold | | 400 +- 2.4 % | | mV peak differential |
+| Calibration tone | | 100 kHz +- 0.7 %, 100 mV +- 2.0 % | | peak differential |
+| Calibration threshold | | 400 +- 2.0 % | | mV peak differential |
 
 ## Electrical characteristics
 
@@ -162,14 +162,15 @@ on every Monte Carlo draw.
 The calibrated peak follows the tone amplitude one for one in dB and the threshold likewise, and a
 tone off 100 kHz lands off the peak of a Q = 16 response. The ranges below keep the yield row (at
 least 99 % of 200 draws within 12.0 +- 0.4 dB) with one quantity moved at a time, from `make
-tolerance` (model, the 200 draws of the model bench at each corner moved in steps of 0.1 %). The
-limits of the part are the narrowest of the three corners.
+tolerance` (model, the 200 draws of the model bench at each corner moved in steps of 0.1 %, on the
+circuit of the clean-clone run named in the README). The limits of the part are the narrowest of the
+three corners.
 
 | Quantity | Nominal | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Limit |
 |---|---|---|---|---|---|
 | Tone frequency | 100 kHz | -0.7 to +0.9 % | -0.9 to +1.0 % | -0.7 to +0.9 % | +- 0.7 % |
-| Tone amplitude | 100 mV peak differential | -3.3 to +3.2 % | -4.4 to +2.5 % | -3.1 to +2.7 % | +- 2.5 % |
-| Threshold | 400 mV peak differential | -3.1 to +3.4 % | -2.4 to +4.7 % | -2.6 to +3.2 % | +- 2.4 % |
+| Tone amplitude | 100 mV peak differential | -3.3 to +3.2 % | -4.3 to +2.0 % | -3.3 to +2.8 % | +- 2.0 % |
+| Threshold | 400 mV peak differential | -3.0 to +3.4 % | -2.0 to +4.5 % | -2.7 to +3.4 % | +- 2.0 % |
 
 The errors add, so a host that spends part of one range should keep the others tighter. The tone is
 best derived from the filter's own clock (fs/80 is 100 kHz at 8 MHz), which makes its frequency

@@ -197,6 +197,13 @@ from it, against 3.2, 2.5 and 2.0 fF from p2, p1b and p2b, so every phase edge k
 mV, which its 3.6 pF decoupling holds for longer than a phase. vcm now runs between clr and vss, the
 four couplings nearly cancel, and the p2 readings are 1.3 mV at tt_1v80_27c and 6.4 mV at ff_1v98_85c.
 
+**vcm under vdd/2 while clocked.** In the clocked whole circuit vcm sits at 0.889 to 0.890 V at
+tt_1v80_27c, 10 mV under vdd/2 (cm bench of the clean-clone run), because the 5 uA chain (90 kOhm
+at vcm) carries the average charge of the sampling plates that switch onto it. Every loop and
+threshold references vcm, so no row moves with it; the outputs' swing room moves by the same 10 mV.
+The start-up waveform of the ring bench at tt shows both output common modes overshooting to
+1.10 V at 2 us and settled on vcm by 5 us.
+
 **Operating point of the ota bench at ff 1.62 V -40 C.** With the drawn comparator on the bandpass
 outputs the ota and swing benches found no operating point at ff_1v62_m40c (ngspice: singular matrix at
 OTA2's feedback sense node). The sense nodes float between their switches, and a 1 Tohm shunt at every
