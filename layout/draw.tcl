@@ -94,6 +94,36 @@ proc drop {channel net x y} {
     use $channel $net $x
 }
 
+# body tie of a finger, met1 from y to its well's supply track
+
+proc body_tap {channel cell x l y} {
+    global pmos
+    set body [expr {$pmos($cell) ? "vdd" : "vss"}]
+    set xbody [expr {$x - $l / 2.0 - 0.715}]
+    set ybody [track_y $channel $body]
+    rect m1 [expr {$xbody - 0.115}] $y [expr {$xbody + 0.115}] $ybody
+    via1 $xbody $ybody
+    via via2 $xbody $ybody
+    use $channel $body $xbody
+}
+
+# met4 rail tied down to its net's met3 track every step from x0 to x1, where no via of the track
+# lies within 1 um
+
+proc tie_rail {channel net y x0 x1 step} {
+    global span
+    for {set x $x0} {$x < $x1} {set x [expr {$x + $step}]} {
+        set clear 1
+        foreach other $span($channel,$net) {
+            if {abs($other - $x) < 1.0} {set clear 0}
+        }
+        if {$clear} {
+            via via3 $x $y
+            use $channel $net $x
+        }
+    }
+}
+
 # a port label on met3 at x y
 
 proc port_label {net x y index} {

@@ -261,18 +261,8 @@ set yvdd [track_y n vdd]
 set yvss [track_y s vss]
 rect m4 0 [expr {$yvdd - 0.25}] $east [expr {$yvdd + 2.0}]
 rect m4 0 [expr {$yvss - 2.0}] $east [expr {$yvss + 0.25}]
-for {set x 1.0} {$x < $east - 1.0} {set x [expr {$x + 10.0}]} {
-    foreach {channel net y} [list n vdd $yvdd s vss $yvss] {
-        set clear 1
-        foreach other $span($channel,$net) {
-            if {abs($other - $x) < 1.0} {set clear 0}
-        }
-        if {$clear} {
-            via via3 $x $y
-            use $channel $net $x
-        }
-    }
-}
+tie_rail n vdd $yvdd 1.0 [expr {$east - 1.0}] 10.0
+tie_rail s vss $yvss 1.0 [expr {$east - 1.0}] 10.0
 
 # ports, bias lines on met3 at the north edge over their capacitors
 set ytop [expr {$yvdd + 3.5}]

@@ -126,13 +126,7 @@ proc finger {zone cell x xgate left gate right} {
     via via2 $xgate $ytrack
     use $zone $gate $xgate
 
-    set body [expr {$pmos($cell) ? "vdd" : "vss"}]
-    set xbody [expr {$x - $l / 2.0 - 0.715}]
-    set ybody [track_y $zone $body]
-    rect m1 [expr {$xbody - 0.115}] $yc [expr {$xbody + 0.115}] $ybody
-    via1 $xbody $ybody
-    via via2 $xbody $ybody
-    use $zone $body $xbody
+    body_tap $zone $cell $x $l $yc
 }
 
 # columns of an nfet and a pfet finger on one gate net, each as cell, left stripe, gate, right

@@ -105,13 +105,7 @@ proc finger {half cell x left gate right} {
     via1 $xdrop $ypad
     drop $half $gate $xdrop $ypad
 
-    set body [expr {$pmos($cell) ? "vdd" : "vss"}]
-    set xbody [expr {$x - $l / 2.0 - 0.715}]
-    set ybody [track_y $half $body]
-    rect m1 [expr {$xbody - 0.115}] $yc [expr {$xbody + 0.115}] $ybody
-    via1 $xbody $ybody
-    via via2 $xbody $ybody
-    use $half $body $xbody
+    body_tap $half $cell $x $l $yc
     return [expr {$s * ($bandtop - 0.3 - 2 * $edge)}]
 }
 
@@ -352,18 +346,8 @@ foreach half {n s} {
     set yvdd [track_y $half vdd]
     rect m4 $west [expr {$yvss - $s * 0.3}] $east [expr {$yvss + $s * 0.9}]
     rect m4 $west [expr {$yvdd - $s * 0.3}] [expr {$east + 1.5}] [expr {$yvdd + $s * 1.5}]
-    for {set x [expr {$west + 0.5}]} {$x < $east - 0.4} {set x [expr {$x + 5.0}]} {
-        foreach net {vss vdd} y [list $yvss $yvdd] {
-            set clear 1
-            foreach other $span($half,$net) {
-                if {abs($other - $x) < 1.0} {set clear 0}
-            }
-            if {$clear} {
-                via via3 $x $y
-                use $half $net $x
-            }
-        }
-    }
+    tie_rail $half vss $yvss [expr {$west + 0.5}] [expr {$east - 0.4}] 5.0
+    tie_rail $half vdd $yvdd [expr {$west + 0.5}] [expr {$east - 0.4}] 5.0
     foreach net {vss vdd} {
         use $half $net [expr {$west + 0.3}]
         use $half $net [expr {$east - 0.3}]

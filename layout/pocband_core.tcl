@@ -166,13 +166,7 @@ proc finger {block cell x drain gate source} {
     via via2 $x $ytrack
     use ${block}g $gate $x
 
-    set body [expr {$pmos($cell) ? "vdd" : "vss"}]
-    set xbody [expr {$x - $length($cell) / 2.0 - 0.715}]
-    set ytrack [track_y $block $body]
-    rect m1 [expr {$xbody - 0.115}] [expr {$yc - $s * $w / 2.0}] [expr {$xbody + 0.115}] $ytrack
-    via1 $xbody $ytrack
-    via via2 $xbody $ytrack
-    use $block $body $xbody
+    body_tap $block $cell $x $length($cell) [expr {$yc - $s * $w / 2.0}]
 }
 
 # floorplan
