@@ -563,3 +563,22 @@ other margins over the 40 corners (OTA1 in p1 70.6 deg with 0.5 pF outside, both
 output common mode (within +- 9.8 mV at static phases), the clocked common mode at ss_1v62_m40c
 (-6.4 and -6.1 mV), the power (the capacitors draw no DC current), or f0, Q and start-up at
 ss_1v62_m40c (100.01 kHz, 15.4, 4.94 us).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - Strobed every cycle, the comparator's decision near the threshold depends on its previous
+       decisions; the single-strobe trip error and tolerances overstate the part.
+     - medium
+     - Documents name the single strobe; the host holds tone and threshold nominal.
+     - Datasheet, Calibration.

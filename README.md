@@ -50,7 +50,7 @@ calibration on transistors).
 | OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.3 | 68.6 | 70.1 | extracted |
 | OTA1 common-mode phase margin | at least 60 deg | 93.2 | 93.3 | 93.6 | extracted |
 | OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.7 | 89.7 | extracted |
-| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples | within +- 9 mV | -4.10 to 3.40 | | | extracted |
+| Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples, one strobe after reset | within +- 9 mV | -4.10 to 3.40 | | | extracted |
 | Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.68 | | | extracted |
 | Power while filtering | at most 2.0 mW | 1.937 | | | extracted |
 | Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws | at least 99 % | 100 | 100 | 100 | model |

@@ -65,8 +65,8 @@ Calibration logic `pocband_cal`:
 | Input amplitude | | | 100 | mV peak differential |
 | Source resistance | | 1 | | kOhm a side |
 | Output load | | | 0.5 | pF a side |
-| Calibration tone | | 100 kHz +- 0.7 %, 100 mV +- 2.0 % | | peak differential |
-| Calibration threshold | | 400 +- 2.0 % | | mV peak differential |
+| Calibration tone | | 100 kHz +- 0.7 %, 100 mV | | peak differential |
+| Calibration threshold | | 400 | | mV peak differential |
 
 ## Electrical characteristics
 
@@ -110,7 +110,7 @@ OpenROAD flow.
 | OTA input offset | sigma of 16 samples, OTA1, OTA2 | 1.81, 1.16 | 1.85, 1.22 | 1.91, 1.29 | | mV | schematic |
 | Output common mode against vcm, static phases | OTA1, OTA2 | -5.01, -4.66 | -0.40, -0.10 | 3.15, 3.34 | +- 10 | mV | extracted |
 | Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -6.58, -5.95 | 1.39, 1.55 | 7.20, 6.64 | +- 10 | mV | extracted |
-| Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples | -4.10 | | 3.40 | +- 9 | mV | extracted |
+| Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples, one strobe after reset | -4.10 | | 3.40 | +- 9 | mV | extracted |
 | Comparator trip error at the third strobe after en rises | mean +- 3 sigma, 30 samples at tt and ss | -6.04 | | 5.45 | +- 9 | mV | extracted |
 | Smallest step between codes | | 7.40 | 8.58 | 9.96 | | fF | extracted |
 | Largest step between codes | | 7.90 | 9.44 | 11.11 | | fF | extracted |
@@ -138,6 +138,9 @@ the logic sets the bit, waits 2048 clock cycles (five time constants of the Q = 
 raises cmp_en for 128 cycles. The comparator strobes once a cycle late in p1. Decisions count from the
 third cycle after cmp_en rises, so no decision left from the wait reaches the trial, and any decision
 "above" clears the bit. The result is the largest code whose output stays below the threshold.
+Strobed every cycle, as in calibration, the comparator's decision near the threshold also depends on
+its previous decisions, so its trip error in use is wider than the single-strobe figure, and fails
+the +- 9 mV row at ff_1v98_85c.
 
 | Step | Cycles | Time at 8 MHz |
 |---|---|---|
@@ -163,18 +166,22 @@ The calibrated peak follows the tone amplitude one for one in dB and the thresho
 tone off 100 kHz lands off the peak of a Q = 16 response. The ranges below keep the yield row (at
 least 99 % of 200 draws within 12.0 +- 0.4 dB) with one quantity moved at a time, from `make
 tolerance` (model, the 200 draws of the model bench at each corner moved in steps of 0.1 %, on the
-circuit of the clean-clone run named in the README). The limits of the part are the narrowest of the
-three corners.
+circuit of the clean-clone run named in the README). The limit of the tone frequency is the narrowest
+of the three corners; the amplitude and the threshold have none, for the reason below the table.
 
 | Quantity | Nominal | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Limit |
 |---|---|---|---|---|---|
 | Tone frequency | 100 kHz | -0.7 to +0.9 % | -0.9 to +1.0 % | -0.7 to +0.9 % | +- 0.7 % |
-| Tone amplitude | 100 mV peak differential | -3.3 to +3.2 % | -4.3 to +2.0 % | -3.3 to +2.8 % | +- 2.0 % |
-| Threshold | 400 mV peak differential | -3.0 to +3.4 % | -2.0 to +4.5 % | -2.7 to +3.4 % | +- 2.0 % |
+| Tone amplitude | 100 mV peak differential | -3.3 to +3.2 % | -4.3 to +2.0 % | -3.3 to +2.8 % | none |
+| Threshold | 400 mV peak differential | -3.0 to +3.4 % | -2.0 to +4.5 % | -2.7 to +3.4 % | none |
 
 The errors add, so a host that spends part of one range should keep the others tighter. The tone is
 best derived from the filter's own clock (fs/80 is 100 kHz at 8 MHz), which makes its frequency
 exact whatever the clock's accuracy, because f0 scales with the clock.
+
+These ranges assume the single-strobe trip error. With the comparator strobing every cycle, as it
+does in calibration, a threshold 2 % low or a tone 2 % high fails the yield row at ff_1v98_85c and
+ss_1v62_m40c, so the host holds both at their nominal values.
 
 ### Calibration on transistors
 
