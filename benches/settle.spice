@@ -5,6 +5,11 @@ pocband integrator settling to 0.1 % at code 15, one integrator a copy
 * The clock runs at 1 MHz so that every phase ends fully settled. Each capacitive node gets its DC
 * through a bench switch that opens at 2 ns (the output difference to the virtual grounds around
 * vdd/4, and the sc cmfb equilibrium to the cmfb node), so the run starts from the settled state.
+* The dc paths start each tested output at a differential level lev: 0, and +-0.45 V in the rows
+* at the levels of normal use, where the next integrator's sampling capacitor adds its charge to the
+* kick at each phase edge.
+
+.param lev = 0
 
 .options reltol=1e-5
 
@@ -57,27 +62,31 @@ bbpnb bpnsb 0 v = v(vdd)/2 - 0.25*v(bps)
 rbppb bppsb bppb 100
 rbpnb bpnsb bpnb 100
 
+* the untested integrator's virtual grounds held at vcmi, as its own loop holds them: its feedback
+* capacitor hangs on a bench-driven output, and left floating its virtual grounds follow that drive
+* and land on the sampling capacitor that dumps into them
+eg2pa g2hpa 0 vcmia 0 1
+eg2na g2hna 0 vcmia 0 1
+rg2pa g2hpa g2pa 100
+rg2na g2hna g2na 100
+eg1pb g1hpb 0 vcmib 0 1
+eg1nb g1hnb 0 vcmib 0 1
+rg1pb g1hpb g1pb 100
+rg1nb g1hnb g1nb 100
+
 * dc paths, open after 1 ns
 vinit init 0 pwl(0 1 1n 1 2n 0)
 .model dcpath sw vt=0.5 vh=0.1 ron=1 roff=1e15
-bs1pa s1pa 0 v = v(vdd)/4 + (v(bppa) - v(bpna))/2
-bs1na s1na 0 v = v(vdd)/4 - (v(bppa) - v(bpna))/2
+bs1pa s1pa 0 v = v(vdd)/4 + (v(bppa) - v(bpna) - {lev})/2
+bs1na s1na 0 v = v(vdd)/4 - (v(bppa) - v(bpna) - {lev})/2
 ss1pa s1pa g1pa init 0 dcpath
 ss1na s1na g1na init 0 dcpath
-bs2pa s2pa 0 v = v(vdd)/4 + (v(dlpa) - v(dlna))/2
-bs2na s2na 0 v = v(vdd)/4 - (v(dlpa) - v(dlna))/2
-ss2pa s2pa g2pa init 0 dcpath
-ss2na s2na g2na init 0 dcpath
 bc1a c1a 0 v = v(vbna) + (v(bppa) + v(bpna))/2 - v(vcma)
 sc1a c1a xota1a.cmfb init 0 dcpath
 bc2a c2a 0 v = v(vbna) + (v(dlpa) + v(dlna))/2 - v(vcma)
 sc2a c2a xota2a.cmfb init 0 dcpath
-bs1pb s1pb 0 v = v(vdd)/4 + (v(dbpb) - v(dbnb))/2
-bs1nb s1nb 0 v = v(vdd)/4 - (v(dbpb) - v(dbnb))/2
-ss1pb s1pb g1pb init 0 dcpath
-ss1nb s1nb g1nb init 0 dcpath
-bs2pb s2pb 0 v = v(vdd)/4 + (v(lppb) - v(lpnb))/2
-bs2nb s2nb 0 v = v(vdd)/4 - (v(lppb) - v(lpnb))/2
+bs2pb s2pb 0 v = v(vdd)/4 + (v(lppb) - v(lpnb) - {lev})/2
+bs2nb s2nb 0 v = v(vdd)/4 - (v(lppb) - v(lpnb) - {lev})/2
 ss2pb s2pb g2pb init 0 dcpath
 ss2nb s2nb g2nb init 0 dcpath
 bc1b c1b 0 v = v(vbnb) + (v(dbpb) + v(dbnb))/2 - v(vcmb)

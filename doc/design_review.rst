@@ -582,3 +582,9 @@ Later findings
      - medium
      - Documents name the single strobe; the host holds tone and threshold nominal.
      - Datasheet, Calibration.
+   * - 44
+     - At +-0.45 V output, the sampling capacitor's charge and the jump through C1 make both OTAs
+       slew: 59.1 and 55.5 ns at ss_1v62_m40c.
+     - high
+     - Rows at those levels; pending after three attempts.
+     - ``settle_int1_levels``, ``settle_int2_levels``.

@@ -31,8 +31,10 @@ README's circuit (`signoff run` on `signoff/pocband.toml`, `pocband_core.toml`, 
 comparator are the netlists extracted from their layouts, with capacitance only, and the OTA is its
 schematic with junction areas and estimated wire loads. "Extracted" in the Source column means that
 whole set; no figure yet has every block extracted, because the OTA is not drawn. The five
-configurations end at SIGNOFF PASS. `signoff/pending` holds one item, the gain at full swing, which
-misses at one corner of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit
+configurations but the first end at SIGNOFF PASS; `signoff/pocband.toml` ends at SIGNOFF OPEN, because
+both integrators miss the 50 ns settling row with their outputs at +-0.45 V differential, the levels of
+normal use. `signoff/pending` holds those two rows and the gain at full swing, which misses at one corner
+of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit
 calibration run of `make calibrate`, outside CI and made on an earlier state of the circuit, ends at
 code 3 with neither flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet,
 calibration on transistors).
@@ -42,8 +44,10 @@ calibration on transistors).
 | f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.00 | 100.02 | extracted |
 | Q, from the ring | | 15.47 | 15.43 | 15.43 | extracted |
 | Start-up | at most 10 us | 4.69 | 5.31 | 4.56 | extracted |
-| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 46.4 | | extracted |
-| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 43.8 | | extracted |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 48.3 | | extracted |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 45.3 | | extracted |
+| Integrator 1 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 59.1 (missed) | | extracted |
+| Integrator 2 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 55.5 (missed) | | extracted |
 | OTA1 DC gain | at least 50 dB | 61.1 | 61.2 | 59.5 | extracted |
 | OTA2 DC gain | at least 50 dB | 60.8 | 60.7 | 59.3 | extracted |
 | OTA1 phase margin, lowest of p1, p2 and both loads, comparator on the outputs | at least 60 deg | 69.9 | 69.2 | 70.8 | extracted |
@@ -97,13 +101,15 @@ Design targets (stretch rows, printed, gating nothing), all extracted:
 | Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.51, 2.13 | 0.30, 1.01, 0.40 |
 | Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.44 | 9.96, 11.11 (missed) | 7.40, 7.90 |
 | Shorter phase | at least 55 ns | 58.9 | 57.4 | 59.5 |
-| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 46.4 (missed), 43.8 | |
+| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 48.3, 45.3 (both missed) | |
 
 The ff column of the switch row and of the gain at 0.3 V a side is at 1.62 V. The phase-margin
 target, which the settling budget assumed, is missed because the cascodes are sized for the gain at
-full swing. Integrator 1 misses its own 10 % settling margin since the 0.4 pF on each bandpass output
-that keeps OTA1's hold-phase margin over 65 deg at every corner of the sweep (design review, case 42),
-and still settles with 7 % margin. The calibrating power leaves 0.014 mW with the logic. The largest
+full swing. From an output at 0 both integrators settle inside 50 ns and outside the 10 % margin;
+integrator 1 carries 0.4 pF on each bandpass output that keeps OTA1's hold-phase margin over 65 deg at
+every corner of the sweep (design review, case 42). With the output at +-0.45 V differential, the next
+integrator's sampling capacitor adds its charge to the phase-edge kick and the OTA slews: 59.1 and 55.5
+ns, over the 50 ns row (design notes, settling at the levels of normal use). The calibrating power leaves 0.014 mW with the logic. The largest
 trim step misses its target at the high cap corner, and the search needs only positive steps. The OTA
 gain at ff is just under the plan's 60 dB design target (59.3 dB).
 
@@ -245,7 +251,7 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | ota | each OTA with the real core and the comparator on the bandpass outputs at static phases, loop broken for AC, in p1 and in p2, outputs unloaded and at 0.5 pF; common mode with the sinks at the equilibrium of the feedback; `benches/ota_loop.inc` is the body, and `tools/ota_read.py` picks the worst of phases and loads | int1_gain_db, int1_pm_deg, int1_cm_pm_deg, int1_cm_err_mv and the same for int2, with each phase and load apart (int1_pm_p1_deg, int1_pm_bare_deg and the like) |
 | swing | the same body with each output held 0.3 V from vcm; its rows run at 1.62 V | int1_gain_db, int2_gain_db and the other ota figures |
 | cm | whole circuit at code 15 with the comparator strobing, a tone that reaches the settled full swing (513 mV peak differential at tt) after 115 cycles at four times 100 mV; both output common modes against vcm over the last 64 cycles by `tools/cm_read.py`, and the supply charge over the same cycles | bp_cm_p1_mv, bp_cm_p2_mv, lp_cm_p1_mv, lp_cm_p2_mv (the reading farthest from vcm), swing_mv, power_mw |
-| settle | each integrator with core, clock generator, OTAs and, on the bandpass outputs, the comparator at code 15, a full-scale charge step, 1 MHz clock | int1_ns, int2_ns |
+| settle | each integrator with core, clock generator, OTAs and, on the bandpass outputs, the comparator at code 15, a full-scale charge step, 1 MHz clock, the other integrator's virtual grounds held at vcmi; the output starts at 0, and at +-0.45 V differential (`lev`) in the rows at the levels of normal use | int1_ns, int2_ns |
 | switch | real part of the impedance into each switched path of the core over vcm +- 0.3 V | cs_ron_kohm, cin_ron_kohm, cs2_ron_kohm, vg_ron_kohm |
 | trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |
 | clock | clock generator with the core and the other gate loads; the lead is read from both halves of every left-plate gate | clk_nonoverlap_ns, clk_early_lead_ns, clk_early_lead_max_ns, clk_phase_ns, clk_strobe_rise_ns |

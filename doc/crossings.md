@@ -140,8 +140,10 @@ centred over the corners). The power figure that this bench also prints is judge
 | int1_ns | at most 50 ns | 44.4 | 27.1 | 29.7 | 33.0 |
 | int2_ns | at most 50 ns | 43.7 | 25.3 | 28.9 | 31.2 |
 
-The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. The
-project's 45 ns margin rows (stretch) hold at ss_1v62_m40c.
+The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. This
+table predates the 0.4 pF on each bandpass output and the settle bench's held virtual grounds and
+output levels, and was not rerun: at ss_1v62_m40c the present bench gives 48.3 and 45.3 ns from an
+output at 0 and 59.1 and 55.5 ns at +-0.45 V differential (README, Results).
 
 ### switch
 

@@ -98,8 +98,10 @@ OpenROAD flow.
 | Comparator supply current | en high, en low | 11.9, 1.5 | 16.5, 1.7 | 21.9, 2.2 | | uA | extracted |
 | Comparator decision time | 1 mV over the trip point | 2.6 | 3.4 | 5.7 | 10 (budget) | ns | extracted |
 | Comparator input load | each input | 19.7 | 19.8 | 20.1 | 100 (budget) | fF | extracted |
-| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step | | | 46.4 | at most 50 | ns | extracted |
-| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step | | | 43.8 | at most 50 | ns | extracted |
+| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step, output at 0 | | | 48.3 | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step, output at 0 | | | 45.3 | at most 50 | ns | extracted |
+| Integrator 1 settling to 0.1 % | as above, output at +-0.45 V differential | | | 59.1 (missed) | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | as above, output at +-0.45 V differential | | | 55.5 (missed) | at most 50 | ns | extracted |
 | OTA1 DC gain | | 59.5 | 61.1 | 61.2 | at least 50 | dB | extracted |
 | OTA2 DC gain | | 59.3 | 60.8 | 60.8 | at least 50 | dB | extracted |
 | OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 50.5, 50.2 | | 60.0, 59.5 | at least 50 | dB | extracted |
@@ -231,15 +233,26 @@ lost in 2.5 ns time steps).
 
 ## Layout
 
-The core is both integrators' capacitor arrays, their switches and the input trim, drawn by a Magic
-script from the kit's device generators. It is 178,653 um2 with 10,465 fF of extracted wiring
-capacitance, and passes DRC, LVS and extraction in its own sign-off configuration. The bias, OTAs,
-clock generator and comparator are schematics.
+The core (both integrators' capacitor arrays, their switches and the input trim), the bias, the clock
+generator and the comparator are drawn, each by a Magic script from the kit's device generators, and
+each passes DRC, LVS and extraction in its own sign-off configuration. The OTA is a schematic.
+
+| Block | Area | Extracted wiring |
+|---|---|---|
+| pocband_core | 178,653 um2 | 10,522 fF |
+| pocband_bias | 55,265 um2 | 2,060 fF |
+| pocband_clkgen | 5,790 um2 | 470 fF |
+| pocband_comp | 17,220 um2 | 1,057 fF |
 
 ![Core layout](layout_core.png)
 
 ## Known limits
 
-- The phase margin of integrator 1 is 62.6 deg at ss_1v62_m40c, above the 60 deg row and under the
-  70 deg design target, because the cascodes are sized for the gain at 0.3 V a side.
+- Each integrator misses 0.1 % settling within 50 ns at ss_1v62_m40c with its output at +-0.45 V
+  differential, where it sits in use after calibration: 59.1 ns (integrator 1) and 55.5 ns
+  (integrator 2). The next integrator's sampling capacitor adds its charge to the kick at each phase
+  edge and the OTA slews. The ring runs are whole-circuit runs at 8 MHz, so f0 and Q above carry
+  its effect.
+- The phase margin of both OTAs is 68.6 to 69.2 deg at ss_1v62_m40c, above the 60 deg row and under
+  the 70 deg design target, because the cascodes are sized for the gain at 0.3 V a side.
 - Cs2 sits about 140 um from the centroid of C1, so Q is exposed to a gradient across the core.

@@ -264,6 +264,27 @@ and 51.1 ns), 50 % more cascode current (51.8 ns) or current moved from the casc
 The 10 % margin that sign-off aims at (45 ns) would need about 35 % more tail current, 0.19 mW,
 more than the power row leaves.
 
+**Settle bench with the neighbour's virtual grounds floating.** Run with each tested output at +-0.45
+V differential, integrator 1 read 55.6 ns at +0.45 V and 41.9 ns at -0.45 V at ss_1v62_m40c, a
+polarity split that a symmetric circuit cannot make: the same step mirrored read 55.7 ns. In each copy
+the untested integrator's feedback capacitor hangs on a bench-driven output, so its virtual grounds
+followed that drive, -125 to +928 mV differential, and the sampling capacitor that dumps into them
+carried that voltage back to the tested output at the next phase. The bench now holds those virtual
+grounds at vcmi through 100 Ohm, as the integrator's own loop does. At level 0 integrator 1 moved from
+46.4 to 48.3 ns and integrator 2 from 43.8 to 45.3 ns.
+
+**Settling at the levels of normal use.** With its output at +-0.45 V differential, where it sits after
+calibration, integrator 1 settles in 58.2 and 59.1 ns and integrator 2 in 54.5 and 55.5 ns at
+ss_1v62_m40c (settle bench), against 50 ns. The next integrator's sampling capacitor, switched from
+vcm onto the output, adds about a fifth of the output level to the wrong-way jump through C1, and
+together they drive the virtual ground 211 mV off. The fold node on the side whose output must rise
+climbs from 0.21 to 0.90 V, its cascode turns off, and that output rises on its 67 uA top source
+alone, so the first 15 ns are slewing. The settling follows the OTA current at this corner, and the
+beta multiplier gives 0.58 of its typical current there: 30 % more OTA1 current gives 48.5 ns.
+Lighter outputs in the integrating phase, current moved from the tail to the top sources, and the
+sampling charge drawn in the non-overlap miss (attempts below). The rows stand in
+`signoff/pending`.
+
 **Top sources at the bias diode's length.** The OTA top sources (1 um) mirror the 2 um vbp diode and
 carry 67 uA instead of 60 uA. At 2 um, sized for 60 uA, they gained 1 to 1.2 dB and 0.07 mW, but the
 output common mode spread to -16.1 and +7.7 mV at ss and ff, which no sink width centres within 10 mV.
@@ -408,3 +429,6 @@ vectors are made before the first analysis.
 | clock_early_lead over the corner sweep | 1, lead resistors 21 um | doc/attempts/clock_lead_drawn-1.md | 0.979 ns at fs_1v62_m40c_rclow (extracted, clock), not met |
 | clock_early_lead over the corner sweep | 2, lead capacitors 3 um | doc/attempts/clock_lead_drawn-2.md | 1.019 to 1.981 ns over 40 corners (extracted, clock), met |
 | calibrate_transistors | 1, time-step breakpoints through the comparator strobe in the deck | doc/attempts/calibrate_transistors-1.md | code 3, no flag, 11.86 dB (extracted core, make calibrate, tt_1v80_27c; code 1 and 11.49 dB before), met |
+| settle_int1_levels, settle_int2_levels | 1, hold-phase compensation out of the integrating phase (removed, the upper bound) | doc/attempts/settle_levels-1.md | 56.3 and 53.8 ns (extracted core, settle copy, ss_1v62_m40c at +0.45 V), not met |
+| settle_int1_levels, settle_int2_levels | 2, OTA current moved from the tail to the top sources, or added | doc/attempts/settle_levels-2.md | 58.7 ns at equal current; 53.0 and 49.5 ns with 67 uA more a OTA, over the power row, not met |
+| settle_int1_levels, settle_int2_levels | 3, sampling capacitor charged in the non-overlap by two added phases | doc/attempts/settle_levels-3.md | 54.3 and 50.7 ns (extracted core, settle copy, ideal phases), not met |
