@@ -33,4 +33,9 @@ constant grows as fast as the slewing shortens. About 30 % more OTA current at t
 row (48.5 ns), but the calibrating power at typical leaves 0.014 mW against the 2.0 mW row, and 30 %
 more is about 0.4 mW for both OTAs. Not kept. The bias current at ss_1v62_m40c is 0.58 of its
 typical value; a reference whose current falls less at cold would give this corner the current
-without raising the power at typical.
+without raising the power at typical. The beta multiplier's current goes as the inverse square of its
+degeneration resistor. From the temperature coefficients of the kit's models as simulated, an
+n-diffusion resistor (tc1 1.42e-3) in place of the high-resistance poly (body tc1 0.51e-3), equal at
+27 C, would give only about 1.15 times today's current at -40 C (and 0.91 times at 85 C); the 30 %
+needs a reference of another kind, such as a threshold over a resistor, and the gain at full swing
+and the phase margins at both ends would have to be run again.
