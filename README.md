@@ -30,14 +30,14 @@ README's circuit (`signoff run` on `signoff/pocband.toml`, `pocband_core.toml`, 
 `pocband_clkgen.toml` and `pocband_comp.toml`). The core, the bias, the clock generator and the
 comparator are the netlists extracted from their layouts, with capacitance only, and the OTA is its
 schematic with junction areas and estimated wire loads. "Extracted" in the Source column means that
-whole set; no figure yet has every block extracted, because the OTA is not drawn. The five
-configurations but the first end at SIGNOFF PASS; `signoff/pocband.toml` ends at SIGNOFF OPEN, because
-both integrators miss the 50 ns settling row with their outputs at +-0.45 V differential, the levels of
-normal use. `signoff/pending` holds those two rows and the gain at full swing, which misses at one corner
-of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit
-calibration run of `make calibrate`, outside CI and made on an earlier state of the circuit, ends at
-code 3 with neither flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet,
-calibration on transistors).
+whole set; no figure yet has every block extracted, because the OTA is not drawn. The four block
+configurations end at SIGNOFF PASS. `signoff/pocband.toml` ends at SIGNOFF OPEN, because both
+integrators miss the 50 ns settling row with their outputs at +-0.45 V differential, the levels of
+normal use. `signoff/pending` holds those two rows and the gain at full swing, which misses at one
+corner of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit calibration run of
+`make calibrate`, outside CI and made on an earlier state of the circuit, ends at code 3 with neither
+flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet, calibration on
+transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
@@ -116,11 +116,12 @@ gain at ff is just under the plan's 60 dB design target (59.3 dB).
 The drawn blocks' own configurations (section Drawn blocks) pass DRC with KLayout's deck and Magic's
 full rules, LVS and extraction, and the row of each.
 
-CI took 39 minutes on 8 cores in its last clean-clone run, against the 30 minutes it aims at. The
-main configuration's rows took 27 minutes, because the tone run (about 14 minutes) starts only after
-the rows that the limits file lists before it have taken the cores, and its four planted faults 9
-minutes, most of it the agree bench that the trim-order fault reruns. The four drawn blocks'
-configurations take 3 minutes together. The comparator's mismatch samples now run only the searches
+CI took 48 minutes on 8 cores in its last clean-clone run, against the 30 minutes it aims at. The
+main configuration's rows took 35 minutes, because the tone run (about 18 minutes with the cores
+shared) starts only after the rows that the limits file lists before it have taken the cores, and the
+two settle runs at the output levels (about 12 minutes at ss_1v62_m40c) start with it. Its four
+planted faults took 9 minutes, most of it the agree bench that the trim-order fault reruns. The four
+drawn blocks' configurations take 3 minutes together. The comparator's mismatch samples now run only the searches
 that their rows read.
 
 ![Bandpass output after the input step](doc/ring_tt.png)

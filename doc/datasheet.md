@@ -246,6 +246,12 @@ each passes DRC, LVS and extraction in its own sign-off configuration. The OTA i
 
 ![Core layout](layout_core.png)
 
+![Bias layout](layout_bias.png)
+
+![Clock generator layout](layout_clkgen.png)
+
+![Comparator layout](layout_comp.png)
+
 ## Known limits
 
 - Each integrator misses 0.1 % settling within 50 ns at ss_1v62_m40c with its output at +-0.45 V

@@ -278,8 +278,8 @@ calibration, integrator 1 settles in 58.2 and 59.1 ns and integrator 2 in 54.5 a
 ss_1v62_m40c (settle bench), against 50 ns. The next integrator's sampling capacitor, switched from
 vcm onto the output, adds about a fifth of the output level to the wrong-way jump through C1, and
 together they drive the virtual ground 211 mV off. The fold node on the side whose output must rise
-climbs from 0.21 to 0.90 V, its cascode turns off, and that output rises on its 67 uA top source
-alone, so the first 15 ns are slewing. The settling follows the OTA current at this corner, and the
+climbs from 0.21 to 0.90 V, its cascode turns off, and that output rises on its top source alone
+(67 uA at typical), so the first 15 ns or so are slewing. The settling follows the OTA current at this corner, and the
 beta multiplier gives 0.58 of its typical current there: 30 % more OTA1 current gives 48.5 ns.
 Lighter outputs in the integrating phase, current moved from the tail to the top sources, and the
 sampling charge drawn in the non-overlap miss (attempts below). The rows stand in
