@@ -264,25 +264,19 @@ and 51.1 ns), 50 % more cascode current (51.8 ns) or current moved from the casc
 The 10 % margin that sign-off aims at (45 ns) would need about 35 % more tail current, 0.19 mW,
 more than the power row leaves.
 
-**Settle bench with the neighbour's virtual grounds floating.** Run with each tested output at +-0.45
-V differential, integrator 1 read 55.6 ns at +0.45 V and 41.9 ns at -0.45 V at ss_1v62_m40c, a
-polarity split that a symmetric circuit cannot make: the same step mirrored read 55.7 ns. In each copy
-the untested integrator's feedback capacitor hangs on a bench-driven output, so its virtual grounds
-followed that drive, -125 to +928 mV differential, and the sampling capacitor that dumps into them
-carried that voltage back to the tested output at the next phase. The bench now holds those virtual
-grounds at vcmi through 100 Ohm, as the integrator's own loop does. At level 0 integrator 1 moved from
-46.4 to 48.3 ns and integrator 2 from 43.8 to 45.3 ns.
+**Settle bench with the neighbour's virtual grounds floating.** With each tested output at +-0.45 V,
+integrator 1 read 55.6 ns at +0.45 V and 41.9 ns at -0.45 V, a polarity split that the symmetric
+circuit cannot make. In each copy the untested integrator's feedback capacitor hangs on a
+bench-driven output, so its virtual grounds followed that drive, and the sampling capacitor that
+dumps into them carried it back to the tested output. Those virtual grounds are held at vcmi through
+100 Ohm, as the integrator's own loop holds them.
 
-**Settling at the levels of normal use.** With its output at +-0.45 V differential, where it sits after
-calibration, integrator 1 settles in 58.2 and 59.1 ns and integrator 2 in 54.5 and 55.5 ns at
-ss_1v62_m40c (settle bench), against 50 ns. The next integrator's sampling capacitor, switched from
-vcm onto the output, adds about a fifth of the output level to the wrong-way jump through C1, and
-together they drive the virtual ground 211 mV off. The fold node on the side whose output must rise
-climbs from 0.21 to 0.90 V, its cascode turns off, and that output rises on its top source alone
-(67 uA at typical), so the first 15 ns or so are slewing. The settling follows the OTA current at this corner, and the
-beta multiplier gives 0.58 of its typical current there: 30 % more OTA1 current gives 48.5 ns.
-Lighter outputs in the integrating phase, current moved from the tail to the top sources, and the
-sampling charge drawn in the non-overlap miss (attempts below). The rows stand in
+**Settling at the levels of normal use.** With the output at +-0.45 V differential, integrator 1
+settles in 59.1 ns and integrator 2 in 55.5 ns at ss_1v62_m40c, against 50 ns. The next integrator's
+sampling capacitor adds about a fifth of the output level to the jump through C1, the virtual ground
+goes 211 mV off, the fold cascode of the rising side turns off, and that output rises on its top
+source alone. The beta multiplier gives 0.58 of its typical current at this corner, and 30 % more OTA
+current there would meet the row. Not mended: the three attempts below miss, and the rows stand in
 `signoff/pending`.
 
 **Top sources at the bias diode's length.** The OTA top sources (1 um) mirror the 2 um vbp diode and
