@@ -116,13 +116,13 @@ gain at ff is just under the plan's 60 dB design target (59.3 dB).
 The drawn blocks' own configurations (section Drawn blocks) pass DRC with KLayout's deck and Magic's
 full rules, LVS and extraction, and the row of each.
 
-CI took 46 and 48 minutes on 8 cores in its last two clean-clone runs, against the 30 minutes it aims
-at. The main configuration's rows took 30 and 35 minutes, because the tone run (about 18 minutes with the cores
-shared) starts only after the rows that the limits file lists before it have taken the cores, and the
-two settle runs at the output levels (about 12 minutes at ss_1v62_m40c) start with it. Its four
-planted faults took 9 to 10 minutes, most of it the agree bench that the trim-order fault reruns. The four
-drawn blocks' configurations take 3 minutes together. The comparator's mismatch samples now run only the searches
-that their rows read.
+CI took 46 and 48 minutes on 8 cores in its last two clean-clone runs, against the 30 minutes it
+aims at. The main configuration's rows took 30 and 35 minutes, because the tone run (about 18
+minutes with the cores shared) starts only after the rows that the limits file lists before it have
+taken the cores, and the two settle runs at the output levels (about 12 minutes at ss_1v62_m40c)
+start with it. Its four planted faults took 9 to 10 minutes, most of it the agree bench that the
+trim-order fault reruns. The four drawn blocks' configurations take 3 minutes together. The
+comparator's mismatch samples now run only the searches that their rows read.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 
