@@ -108,10 +108,11 @@ target, which the settling budget assumed, is missed because the cascodes are si
 full swing. From an output at 0 both integrators settle inside 50 ns and outside the 10 % margin;
 integrator 1 carries 0.4 pF on each bandpass output that keeps OTA1's hold-phase margin over 65 deg at
 every corner of the sweep (design review, case 42). With the output at +-0.45 V differential, the next
-integrator's sampling capacitor adds its charge to the phase-edge kick and the OTA slews: 59.1 and 55.5
-ns, over the 50 ns row (design notes, settling at the levels of normal use). The calibrating power leaves 0.014 mW with the logic. The largest
-trim step misses its target at the high cap corner, and the search needs only positive steps. The OTA
-gain at ff is just under the plan's 60 dB design target (59.3 dB).
+integrator's sampling capacitor adds its charge to the phase-edge kick and the OTA slews: 59.1 and
+55.5 ns, over the 50 ns row (design notes, settling at the levels of normal use). The calibrating
+power leaves 0.014 mW with the logic. The largest trim step misses its target at the high cap
+corner, and the search needs only positive steps. The OTA gain at ff is just under the plan's 60 dB
+design target (59.3 dB).
 
 The drawn blocks' own configurations (section Drawn blocks) pass DRC with KLayout's deck and Magic's
 full rules, LVS and extraction, and the row of each.
