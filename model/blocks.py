@@ -533,7 +533,7 @@ vsel sel 0 1
 xbias vddb 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
 xcore vdd 0 inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcms vcmi p1 p1b p2 p2b p1e p2e
 + 0 tcode 0 0 pocband_core
-xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
+xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=48.2
 xota2 vddo2 0 a2p a2n lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
 
 * input source and output loads
@@ -663,7 +663,7 @@ def ota_offset(corner, seed):
 vdd vdd 0 {{vdd}}
 vsel sel 0 0
 {STATIC_PHASES}xbias vdd 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
-xota1 vdd 0 g1n g1p bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
+xota1 vdd 0 g1n g1p bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=48.2
 xota2 vdd 0 g2n g2p lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
 bg1p g1p 0 v = v(vdd)/4 + (v(bpp) - v(bpn))/2
 bg1n g1n 0 v = v(vdd)/4 - (v(bpp) - v(bpn))/2
@@ -700,13 +700,26 @@ def ota_offsets(corner, samples):
     return np.array(offsets)
 
 
-def comparator_trip(corner, seed, signal_cm_v, span_v=0.012, steps=9):
+def comparator_trip(corner, seed, signal_cm_v, span_v=0.012, steps=9, widest_v=0.384):
     """Trip error (V) at the 400 mV threshold of one mismatch sample, by a binary search over short runs.
 
     The header is copied with mismatch on and the sample's own seed. The signal sits at signal_cm_v from
-    vcm, as the OTA1 output does, and the threshold is centred on vcm.
+    vcm, as the OTA1 output does, and the threshold is centred on vcm. A trip point at the end of the
+    span doubles the span, with one more step so the resolution stays, up to widest_v.
     """
     header = mismatch_header(corner, seed)
+    while True:
+        values = comparator_search(corner, seed, header, signal_cm_v, span_v, steps)
+        resolution = 2 * span_v / 2 ** steps
+        if values["trip_low"] >= -span_v + resolution / 2 and values["trip_high"] <= span_v - resolution / 2:
+            return values["trip"]
+        if 2 * span_v > widest_v + 1e-12:
+            raise BlockError(f"comparator sample {seed}: trip point at the end of the +-{span_v * 1e3:.0f} mV span")
+        span_v *= 2
+        steps += 1
+
+
+def comparator_search(corner, seed, header, signal_cm_v, span_v, steps):
     deck = f"""pocband model, comparator trip error of mismatch sample {seed}
 {includes(corner, header)}
 .param dv = 0
@@ -773,11 +786,7 @@ let trip_high = high
 {print_lines(["trip", "trip_low", "trip_high"])}.endc
 .end
 """
-    values = run_deck(corner.folder, f"comp{seed}", deck, ["trip", "trip_low", "trip_high"])
-    resolution = 2 * span_v / 2 ** steps
-    if values["trip_low"] < -span_v + resolution / 2 or values["trip_high"] > span_v - resolution / 2:
-        raise BlockError(f"comparator sample {seed}: trip point at the end of the +-{span_v * 1e3:.0f} mV span")
-    return values["trip"]
+    return run_deck(corner.folder, f"comp{seed}", deck, ["trip", "trip_low", "trip_high"])
 
 
 def comparator(corner, samples, signal_cm_v):

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -184,3 +185,47 @@ def test_ota_offsets_need_two_samples(tmp_path):
     corner = blocks.Corner.from_environment(environment(tmp_path))
     with pytest.raises(blocks.BlockError, match="two samples"):
         blocks.ota_offsets(corner, 1)
+
+
+# comparator trip search over a widening span
+
+def fake_comparator(monkeypatch, trip_v):
+    calls = []
+
+    def run_deck(folder, name, deck, names):
+        low = float(re.search(r"let low = (\S+)", deck).group(1))
+        high = float(re.search(r"let high = (\S+)", deck).group(1))
+        steps = int(re.search(r"while step < (\d+)", deck).group(1))
+        calls.append((low, high))
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if middle > trip_v:
+                high = middle
+            else:
+                low = middle
+        return {"trip": (low + high) / 2, "trip_low": low, "trip_high": high}
+
+    monkeypatch.setattr(blocks, "mismatch_header", lambda corner, seed: "header_mm.spice")
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    return calls
+
+
+def test_comparator_trip_inside_span(tmp_path, monkeypatch):
+    corner = blocks.Corner.from_environment(environment(tmp_path))
+    calls = fake_comparator(monkeypatch, 0.0052)
+    assert abs(blocks.comparator_trip(corner, 1, 0.0) - 0.0052) < 5e-5
+    assert calls == [(-0.012, 0.012)]
+
+
+def test_comparator_trip_widens_span(tmp_path, monkeypatch):
+    corner = blocks.Corner.from_environment(environment(tmp_path))
+    calls = fake_comparator(monkeypatch, -0.030)
+    assert abs(blocks.comparator_trip(corner, 1, 0.0) + 0.030) < 5e-5
+    assert calls == [(-0.012, 0.012), (-0.024, 0.024), (-0.048, 0.048)]
+
+
+def test_comparator_trip_beyond_widest_span(tmp_path, monkeypatch):
+    corner = blocks.Corner.from_environment(environment(tmp_path))
+    fake_comparator(monkeypatch, 0.5)
+    with pytest.raises(blocks.BlockError, match="end of the \\+-384 mV span"):
+        blocks.comparator_trip(corner, 1, 0.0)
