@@ -5,11 +5,11 @@ pocband bias start-up with its loads under a slow and a fast supply ramp
 * and the comparator is powered down
 .param tramp = 1u
 
-* the beta multiplier's current is read through a replica of xrdeg (same size as in the bias)
+* the reference's current is read through a replica of xrref (same size as in the bias)
 * across the same drop, because the devices of an extracted bias have no schematic names
-edrop drop 0 vdd xdut.xbias.deg 1
+edrop drop 0 xdut.xbias.rt 0 1
 vsense drop sense 0
-xreplica sense 0 0 sky130_fd_pr__res_high_po_1p41 l=36
+xreplica sense 0 0 sky130_fd_pr__res_high_po_0p35 l=69.5
 
 * the dc value serves the operating point at full supply, the ramp the transients
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -54,7 +54,7 @@ let step = 0
 let tail = 0
 let k = 0
 
-* bias current of the beta multiplier, first at the live operating point at full supply, the
+* bias current of the reference, first at the live operating point at full supply, the
 * reference of both ramps
 op
 let reference = vsense#branch

@@ -28,7 +28,7 @@ rtrim vdd tcode 100
 xbias vddb 0 vbn vbp vbpc vbnc vcm vcms vcmi pocband_bias
 xcore vdd 0 inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcms vcmi p1 p1b p2 p2b p1e p2e
 + tcode tcode tcode tcode pocband_core
-xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=44.2
+xota1 vddo1 0 a1p a1n bpp bpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota wtail=95 wsink=48.2
 xota2 vddo2 0 a2p a2n lpp lpn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e pocband_ota
 
 * input source and output loads
@@ -50,6 +50,10 @@ lginn xcomp.ginn xcomp.pb 1e9
 * the sense nodes of the feedback float between their switches, and at ff 1.62 V -40 C the operating
 * point failed without a path to ground. 1 Tohm at every node moves no figure
 .options rshunt=1e12
+
+* outputs start at the common mode, or the first op can fall through to a transient op that ends
+* on a false point
+.nodeset v(bpp)={vdd/2} v(bpn)={vdd/2} v(lpp)={vdd/2} v(lpn)={vdd/2}
 
 * loop probes, gate side a*, core side g*
 vt1p a1p g1n dc 0 ac 0

@@ -30,7 +30,7 @@ xbiasa vdd 0 vbna vbpa vbpca vbnca vcma vcmsa vcmia pocband_bias
 xclka vdd 0 clk cmp_en p1a p1ba p2a p2ba p1ea p2ea pca pocband_clkgen
 xcorea vdd 0 inpa inna bppa bpna lppa lpna g1pa g1na g2pa g2na vcmsa vcmia p1a p1ba p2a p2ba p1ea p2ea
 + tcode tcode tcode tcode pocband_core
-xota1a vdd 0 g1na g1pa bppa bpna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba p1ea p2ea pocband_ota wtail=95 wsink=44.2
+xota1a vdd 0 g1na g1pa bppa bpna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba p1ea p2ea pocband_ota wtail=95 wsink=48.2
 xota2a vdd 0 g2na g2pa dlpa dlna vcma vbna vbpa vbpca vbnca p1a p1ba p2a p2ba p1ea p2ea pocband_ota
 rinpa inpa vcma 1k
 rinna inna vcma 1k
@@ -51,7 +51,7 @@ xbiasb vdd 0 vbnb vbpb vbpcb vbncb vcmb vcmsb vcmib pocband_bias
 xclkb vdd 0 clk cmp_en p1b p1bb p2b p2bb p1eb p2eb pcb pocband_clkgen
 xcoreb vdd 0 inpb innb bppb bpnb lppb lpnb g1pb g1nb g2pb g2nb vcmsb vcmib p1b p1bb p2b p2bb p1eb p2eb
 + tcode tcode tcode tcode pocband_core
-xota1b vdd 0 g1nb g1pb dbpb dbnb vcmb vbnb vbpb vbpcb vbncb p1b p1bb p2b p2bb p1eb p2eb pocband_ota wtail=95 wsink=44.2
+xota1b vdd 0 g1nb g1pb dbpb dbnb vcmb vbnb vbpb vbpcb vbncb p1b p1bb p2b p2bb p1eb p2eb pocband_ota wtail=95 wsink=48.2
 xota2b vdd 0 g2nb g2pb lppb lpnb vcmb vbnb vbpb vbpcb vbncb p1b p1bb p2b p2bb p1eb p2eb pocband_ota
 rinpb inpb vcmb 1k
 rinnb innb vcmb 1k

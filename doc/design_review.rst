@@ -564,6 +564,57 @@ output common mode (within +- 9.8 mV at static phases), the clocked common mode 
 (-6.4 and -6.1 mV), the power (the capacitors draw no DC current), or f0, Q and start-up at
 ss_1v62_m40c (100.01 kHz, 15.4, 4.94 us).
 
+Eighth round
+------------
+
+The bias's beta multiplier was replaced by a threshold reference (the gate-source voltage of an
+nfet_01v8_lvt over a poly resistor, with a follower and a pfet_01v8_lvt mirror into the vbn diode),
+so that the OTAs keep their current at ss_1v62_m40c (case 44). The change was read by a reviewer who
+had no part in it, from the specification, the plan and the changed netlists of the bias and its
+start-up bench. The reviewer ran the block alone at tt, ss, ff, sf and fs with res and cap low and
+high, at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V, with 20 pF on vbn and vbp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The comment on the vbpc diode gave 0.77 and 0.89 V below vdd at ff 85 C and ss -40 C (both
+       1.62 V). The reference now gives 0.63 to 0.70 V and 0.96 to 1.01 V, and the comment's
+       reason (current rising from slow and cold to fast and hot) no longer holds.
+     - low
+     - Comment rewritten with the new figures. The top sources and cascodes stay out of triode at
+       0.3 V a side over the corner sweep, where the gain at full swing rose at every corner.
+     - ``swing`` bench over the 40 corners of ``make sweep``; rows ``ota1_gain_swing``,
+       ``ota2_gain_swing``.
+   * - 46
+     - The block table still called the bias a constant-gm bias and the layout text a 1:4 pair in
+       common centroid, though neither exists now; the vbn current runs from 0.72 to 1.40 of its
+       typical value over the corners.
+     - low
+     - README and datasheet describe the threshold reference and its mirror's placement.
+     - README, Blocks and Drawn blocks.
+   * - 47
+     - The bias bench's ``ibias_ua`` now reads the reference's branch current (7.69 uA at tt), half
+       of the vbn current, while the bias comment speaks of 16.2 uA into vbn.
+     - low
+     - The README's bench table names the branch current. The start-up row judges time only.
+     - ``bias`` bench, rows ``bias_start``, ``bias_start_fast``, ``bias_start_slow``.
+
+The reviewer found no fault in the headroom of the reference at 1.62 V (xpa and xref2 keep 0.103 and
+0.078 V above saturation at their worst corners), the loop (phase margin at least 79.9 deg,
+crossover 9.5 to 26.9 MHz, DC loop gain 26 to 33 dB), the single operating point (one crossing of
+the broken loop in each of 99 cases), the start-up (198 runs from ramps of 100 ns, 1 us and 1 ms,
+the worst 1.81 us to 1 % after a 1 us ramp), the supply rejection (-36.3 dB at DC against -26.6 dB
+before), or the current at typical (16.14 against 16.17 uA into vbn, the block's supply current 95.2
+against 96.8 uA). It did not run the OTAs under the new spread of currents; the ota, swing, cm and
+settle benches and the corner sweep cover them.
+
 Later findings
 --------------
 
@@ -586,5 +637,6 @@ Later findings
      - At +-0.45 V output, the sampling capacitor's charge and the jump through C1 make both OTAs
        slew: 59.1 and 55.5 ns at ss_1v62_m40c.
      - high
-     - Rows at those levels; pending after three attempts.
+     - Threshold reference in the bias, so the OTAs keep 0.97 of their typical current there:
+       41.5 and 39.4 ns.
      - ``settle_int1_levels``, ``settle_int2_levels``.

@@ -4,12 +4,14 @@ begin_block pocband_bias
 # resistor lengths, the divider and chain may still change for power
 set unit_length 6
 set chain_length 90
-set degeneration_length 36
+set reference_length 69.5
 
 # device cells
 
 set transistors {
-    bias_pfet_core sky130_fd_pr__pfet_01v8_lvt 16 0.35
+    bias_nfet_reference sky130_fd_pr__nfet_01v8_lvt 10 2
+    bias_nfet_follower sky130_fd_pr__nfet_01v8_lvt 10 1
+    bias_pfet_mirror sky130_fd_pr__pfet_01v8_lvt 8 1
     bias_nfet_mirror sky130_fd_pr__nfet_01v8 3 1
     bias_nfet_cascode sky130_fd_pr__nfet_01v8 1.5 1
     bias_nfet_sense sky130_fd_pr__nfet_01v8 1 1
@@ -25,7 +27,7 @@ fingers $transistors
 set resistors [list \
     bias_res_unit sky130_fd_pr__res_high_po_0p35 $unit_length 1.9 \
     bias_res_chain sky130_fd_pr__res_high_po_0p35 $chain_length 1.9 \
-    bias_res_degeneration sky130_fd_pr__res_high_po_1p41 $degeneration_length 2.96]
+    bias_res_reference sky130_fd_pr__res_high_po_0p35 $reference_length 1.9]
 foreach {name type l w} $resistors {
     device $name $type [list l $l]
     set length($name) $l
@@ -43,8 +45,8 @@ load pocband_bias -silent
 # channels of met3 tracks, north above the device band and south below it
 # the rail nets sit one empty track away from the others, under their met4 rails
 
-set tracks(n) {vcms vcmi d2 d4 d6 d10 d14 vcm deg pg vbn su vbp vbpc vbnc vss {} vdd}
-set tracks(s) {pg vbn su vbp vbpc vbnc vdd d1 d3 d5 d7 d9 d11 d13 d15 q1 q3 vcms vcmi vcm {} vss}
+set tracks(n) {vcms vcmi d2 d4 d6 d10 d14 vcm rt ra pg vbn su vbp vbpc vbnc vss {} vdd}
+set tracks(s) {rt ra pg vbn su vbp vbpc vbnc vdd d1 d3 d5 d7 d9 d11 d13 d15 q1 q3 vcms vcmi vcm {} vss}
 
 set band [expr {max(64.5, $chain_length + 3.1)}]
 set bandbottom [expr {1.85 + 0.8 * [llength $tracks(s)]}]
@@ -211,23 +213,23 @@ capacitor bias_cap_reference $x [expr {$middle - $rowoffset}] s vcm vss
 
 # links of the nets that both channels carry
 set x [expr {$x + $reference / 2.0 + 1.5}]
-foreach net {vcm vss vdd pg vbn su vbp vbpc vbnc} {
+foreach net {vcm vss vdd rt ra pg vbn su vbp vbpc vbnc} {
     link $net $x
     set x [expr {$x + 1.0}]
 }
 
-# beta multiplier, the degeneration resistor and the 1:4 pair with xcore1 in the middle
-set x [expr {$x + 1.0 + $width(bias_res_degeneration) / 2.0}]
-resistor bias_res_degeneration $x deg vdd
-set x [expr {$x + $width(bias_res_degeneration) / 2.0 + 1.4}]
+# threshold reference, its resistor and the mirror with the diode between its outputs
+set x [expr {$x + 1.0 + $width(bias_res_reference) / 2.0}]
+resistor bias_res_reference $x rt vss
+set x [expr {$x + $width(bias_res_reference) / 2.0 + 1.4}]
 
 set devices {
-    bias_pfet_core vbn pg deg deg
-    bias_pfet_core vbn pg deg deg
-    bias_pfet_core pg pg vdd vdd
-    bias_pfet_core vbn pg deg deg
-    bias_pfet_core vbn pg deg deg
-    bias_nfet_mirror pg vbn vss vss
+    bias_nfet_reference ra rt vss vss
+    bias_nfet_follower pg ra rt vss
+    bias_pfet_mirror vbn pg vdd vdd
+    bias_pfet_mirror pg pg vdd vdd
+    bias_pfet_mirror ra pg vdd vdd
+    bias_pfet_mirror vbn pg vdd vdd
     bias_nfet_mirror vbn vbn vss vss
     bias_nfet_mirror vbp vbn vss vss
     bias_nfet_cascode vbpc vbn vss vss
@@ -254,6 +256,8 @@ foreach {north south} {vbp vbn vbpc vbnc} {
     capacitor bias_cap_decoupling $x [expr {$bandbottom + 1.3 + 10.2}] s $south vss
     set x [expr {$x + $decoupling + 1.14}]
 }
+capacitor bias_cap_decoupling $x [expr {$bandbottom + 1.3 + 10.2}] s ra vss
+set x [expr {$x + $decoupling + 1.14}]
 set east [expr {$x - 1.14 - $decoupling / 2.0}]
 
 # supply rails along the block, tied to their tracks every 10 um where no other via is near

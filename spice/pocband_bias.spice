@@ -1,10 +1,14 @@
 .subckt pocband_bias vdd vss vbn vbp vbpc vbnc vcm vcms vcmi
 
-* beta multiplier, lvt devices at the current density of the ota input pair
-xcore1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 15 uA at tt
-xcore2 vbn pg deg deg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ k = 4
-xrdeg vdd deg vss sky130_fd_pr__res_high_po_1p41 l=36 $ 8.6 kohm, ota gm 1.2 ms at ss -40 c
-xmir1 pg vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* threshold reference. the current is the vgs of xref1 over xrref, so it rises with the threshold
+* at slow and cold, where the ota settling needs it, and falls at fast and hot
+xref1 ra rt vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7.8 ua at tt, near its threshold
+xref2 pg ra rt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt for headroom at 1.62 v
+xrref rt vss vss sky130_fd_pr__res_high_po_0p35 l=69.5 $ 70 kohm, 16.2 ua into vbn at tt
+xcra ra vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the loop, 80 deg margin at every corner
+xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, saturated at 1.62 v -40 c
+xpa ra pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the branch current
 xmir2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ density of the ota sinks
 
 * start-up, pulls pg low until vbn rises
@@ -16,11 +20,10 @@ xskick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.4 l=2 ad=6.21 as=6.21 pd=43.38 ps=43.38 $ 1/18 of the ota tail, same length
 
-* vbpc at half the core current, one lvt diode far above the cascode density
-* its overdrive over the cascode's grows from ss -40 c to ff 85 c about as the top-source vdsat
-* does, so the top sources stay out of triode at both ends. a resistor drop grew much faster.
+* vbpc at half the vbn current, one lvt diode far above the cascode density, which keeps the top
+* sources and the cascodes out of triode at 0.3 v of swing over the corner sweep
 xnbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.85 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 0.77 v below vdd at ff 85 c, 0.89 v at ss -40 c, both at 1.62 v
+xdbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.85 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 0.63 to 0.70 v below vdd at ff 85 c, 0.96 to 1.01 v at ss -40 c, both at 1.62 v
 
 * vbnc, a long narrow diode that tracks the sink saturation voltage over corners
 xpbnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

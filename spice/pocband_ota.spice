@@ -1,4 +1,4 @@
-.subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e wtail=81 wsink=39.5
+.subckt pocband_ota vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e wtail=81 wsink=43.7
 
 * tail, five instances within the 100 um bin of the kit's binned models
 xtaila tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtail} l=2 nf=4 ad={0.145*wtail} as={0.2175*wtail} pd={wtail+1.16} ps={1.5*wtail+1.74} $ 305 uA at tt for wtail = 81; l = 2 keeps the ratio to the bias diode over corners
@@ -21,9 +21,11 @@ xinnd fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=
 * A part of the sinks fixed on vbn left the feedback too little range, so the output common mode
 * moved by 50 mV over corners. The whole sink now sits on cmfb. The feedback holds the output
 * common mode as far from vcm as cmfb sits from vbn, so the sink is sized to centre that offset
-* over the corners, not at one of them.
-xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58} $ tail/2 + cascode current 4 % above the density of the vbn diode
-xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink} l=1 ad={0.29*wsink} as={0.29*wsink} pd={2*wsink+0.58} ps={2*wsink+0.58}
+* over the corners, not at one of them. It is fifteen fingers near the 3 um width of the vbn diode,
+* in the diode's model bin: one wide device ran 8 to 18 % denser, by an amount that follows the bias
+* current at ss and moved the offset by 0.1 mV for each percent of current.
+xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink/15} l=1 m=15 ad={0.29*wsink/15} as={0.29*wsink/15} pd={2*wsink/15+0.58} ps={2*wsink/15+0.58} $ tail/2 + cascode current
+xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink/15} l=1 m=15 ad={0.29*wsink/15} as={0.29*wsink/15} pd={2*wsink/15+0.58} ps={2*wsink/15+0.58}
 
 * cascodes and top current sources
 xncp outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=100 l=0.75 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16 $ low vdsat and gds at 0.3 v of swing, fold pole traded for it

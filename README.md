@@ -30,57 +30,55 @@ README's circuit (`signoff run` on `signoff/pocband.toml`, `pocband_core.toml`, 
 `pocband_clkgen.toml` and `pocband_comp.toml`). The core, the bias, the clock generator and the
 comparator are the netlists extracted from their layouts, with capacitance only, and the OTA is its
 schematic with junction areas and estimated wire loads. "Extracted" in the Source column means that
-whole set; no figure yet has every block extracted, because the OTA is not drawn. The four block
-configurations end at SIGNOFF PASS. `signoff/pocband.toml` ends at SIGNOFF OPEN, because both
-integrators miss the 50 ns settling row with their outputs at +-0.45 V differential, the levels of
-normal use. `signoff/pending` holds those two rows and the gain at full swing, which misses at one
-corner of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit calibration run of
-`make calibrate`, outside CI and made on an earlier state of the circuit, ends at code 3 with neither
-flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet, calibration on
-transistors).
+whole set; no figure yet has every block extracted, because the OTA is not drawn. The five
+configurations end at SIGNOFF PASS. `signoff/pending` holds one item, the gain at full swing, which
+misses at one corner of the corner sweep outside CI (`doc/crossings.md`). The whole-circuit
+calibration run of `make calibrate`, outside CI and made on an earlier state of the circuit, ends at
+code 3 with neither flag and 11.86 dB at tt_1v80_27c, the code that the model predicts (datasheet,
+calibration on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
-| f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.00 | 100.02 | extracted |
-| Q, from the ring | | 15.47 | 15.43 | 15.43 | extracted |
-| Start-up | at most 10 us | 4.69 | 5.31 | 4.56 | extracted |
-| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 48.3 | | extracted |
-| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 45.3 | | extracted |
-| Integrator 1 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 59.1 (missed) | | extracted |
-| Integrator 2 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 55.5 (missed) | | extracted |
-| OTA1 DC gain | at least 50 dB | 61.1 | 61.2 | 59.5 | extracted |
-| OTA2 DC gain | at least 50 dB | 60.8 | 60.7 | 59.3 | extracted |
-| OTA1 phase margin, lowest of p1, p2 and both loads, comparator on the outputs | at least 60 deg | 69.9 | 69.2 | 70.8 | extracted |
-| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.3 | 68.6 | 70.1 | extracted |
-| OTA1 common-mode phase margin | at least 60 deg | 93.2 | 93.3 | 93.6 | extracted |
-| OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.7 | 89.7 | extracted |
+| f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.01 | 100.03 | extracted |
+| Q, from the ring | | 15.47 | 15.46 | 15.45 | extracted |
+| Start-up | at most 10 us | 4.94 | 5.31 | 4.94 | extracted |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 35.2 | | extracted |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 33.5 | | extracted |
+| Integrator 1 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 41.5 | | extracted |
+| Integrator 2 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 39.4 | | extracted |
+| OTA1 DC gain | at least 50 dB | 61.1 | 61.7 | 59.9 | extracted |
+| OTA2 DC gain | at least 50 dB | 60.8 | 61.3 | 59.6 | extracted |
+| OTA1 phase margin, lowest of p1, p2 and both loads, comparator on the outputs | at least 60 deg | 69.9 | 68.5 | 70.8 | extracted |
+| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.4 | 67.5 | 70.2 | extracted |
+| OTA1 common-mode phase margin | at least 60 deg | 93.2 | 92.5 | 94.9 | extracted |
+| OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.0 | 90.6 | extracted |
 | Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples, one strobe after reset | within +- 9 mV | -4.10 to 3.40 | | | extracted |
 | Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.68 | | | extracted |
-| Power while filtering | at most 2.0 mW | 1.937 | | | extracted |
+| Power while filtering | at most 2.0 mW | 1.931 | | | extracted |
 | Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws | at least 99 % | 100 | 100 | 100 | model |
-| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.016 | | | extracted and model |
+| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.013 | | | extracted and model |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Worst setup and hold slack after routing, slow and fast libraries, 5 % derate | at least 0 ns | 96.84, 0.088 | | | OpenROAD flow |
 | Routing and antenna violations | 0 | 0 | | | OpenROAD flow |
-| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 174 | 155 | 196 | model |
+| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 174 | 155 | 197 | model |
 
 Rows of the project, which gate CI like the rows above:
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
-| Power while calibrating, code 15, comparator strobing, without the logic | at most 2.0 mW | 1.965 | | | extracted |
+| Power while calibrating, code 15, comparator strobing, without the logic | at most 2.0 mW | 1.959 | | | extracted |
 | Logic power at the typical library, 8 MHz | at most 0.05 mW | 0.021 | | | OpenROAD flow |
-| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.00 | 100.02 | extracted |
-| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.40, -0.10 | -5.01, -4.66 | 3.15, 3.34 | extracted |
-| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.39, 1.41 / 1.32, 1.55 | -6.58, -5.95 / -5.31, -4.86 | 7.20, 6.64 / 6.42, 6.24 | extracted |
-| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.0, 59.5 | 50.5, 50.2 | extracted |
+| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.01 | 100.03 | extracted |
+| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.14, 0.16 | -6.93, -6.64 | 4.96, 5.26 | extracted |
+| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.36, 1.45 / 1.70, 1.94 | -8.29, -7.86 / -7.04, -6.78 | 9.52, 8.76 / 8.67, 8.53 | extracted |
+| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.1, 59.7 | 53.7, 53.3 | extracted |
 | Clock non-overlap | 2 to 5 ns | 3.21 | 4.39 | 2.61 | extracted |
 | Early-phase lead, earlier and later half | 1 to 2 ns | 1.41, 1.57 | 1.49, 1.66 | 1.39, 1.49 | extracted |
 | Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.34 / -0.44 | 0.47 / -0.53 | 0.22 / -0.34 | extracted |
 | Comparator trip error at the third strobe after en rises, mean +- 3 sigma of 30 samples | within +- 9 mV | -4.19 to 3.56 | -6.04 to 5.45 | | extracted |
-| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.92, 937.0 | 0.94, 953.3 | 0.91, 925.0 | extracted |
+| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.95, 690.6 | 1.09, 860.9 | 0.78, 597.0 | extracted |
 | Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.53 to 8.63 | | | extracted |
-| Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.05 | 100.08 | model |
+| Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.06 | 100.09 | model |
 | Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.69 | | | model |
 
 Goals of the project, which also gate CI, hold the model to the transistors and add the logic's
@@ -88,31 +86,32 @@ power to the whole circuit's:
 
 | Goal | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| Model f0 against ring f0 | at most 0.3 % | 0.049 | 0.051 | 0.061 |
+| Model f0 against ring f0 | at most 0.3 % | 0.049 | 0.051 | 0.058 |
 | Model gain at code 2 against the tone bench | at most 0.3 dB | 0.004 | | |
-| Power while filtering, with the logic | at most 2.0 mW | 1.958 | | |
-| Power while calibrating, with the logic | at most 2.0 mW | 1.986 | | |
+| Power while filtering, with the logic | at most 2.0 mW | 1.951 | | |
+| Power while calibrating, with the logic | at most 2.0 mW | 1.980 | | |
 
 Design targets (stretch rows, printed, gating nothing), all extracted:
 
 | Check | Target | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| OTA1, OTA2 phase margin at ss | at least 70 deg | | 69.2, 68.6 (both missed) | |
+| OTA1, OTA2 phase margin at ss | at least 70 deg | | 68.5, 67.5 (both missed) | |
 | Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.51, 2.13 | 0.30, 1.01, 0.40 |
 | Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.44 | 9.96, 11.11 (missed) | 7.40, 7.90 |
 | Shorter phase | at least 55 ns | 58.9 | 57.4 | 59.5 |
-| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 48.3, 45.3 (both missed) | |
+| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 35.2, 33.5 | |
 
 The ff column of the switch row and of the gain at 0.3 V a side is at 1.62 V. The phase-margin
 target, which the settling budget assumed, is missed because the cascodes are sized for the gain at
-full swing. From an output at 0 both integrators settle inside 50 ns and outside the 10 % margin;
-integrator 1 carries 0.4 pF on each bandpass output that keeps OTA1's hold-phase margin over 65 deg at
-every corner of the sweep (design review, case 42). With the output at +-0.45 V differential, the next
-integrator's sampling capacitor adds its charge to the phase-edge kick and the OTA slews: 59.1 and
-55.5 ns, over the 50 ns row (design notes, settling at the levels of normal use). The calibrating
-power leaves 0.014 mW with the logic. The largest trim step misses its target at the high cap
+full swing. Both integrators settle inside the 10 % margin, from an output at 0 and at +-0.45 V
+differential, because the bias's threshold reference gives the OTAs 0.97 of their typical current
+at ss_1v62_m40c. Integrator 1 carries 0.4 pF on each bandpass output that keeps OTA1's hold-phase
+margin over 65 deg at every corner of the sweep (design review, case 42). The clocked output common
+mode leaves 0.48 mV to its limit at ff_1v98_85c, and the static one 0.14 mV at ss_1v62_85c_rclow of
+the corner sweep (design notes, output common mode after the threshold reference). The calibrating
+power leaves 0.020 mW with the logic. The largest trim step misses its target at the high cap
 corner, and the search needs only positive steps. The OTA gain at ff is just under the plan's 60 dB
-design target (59.3 dB).
+design target (59.6 dB).
 
 The drawn blocks' own configurations (section Drawn blocks) pass DRC with KLayout's deck and Magic's
 full rules, LVS and extraction, and the row of each.
@@ -145,16 +144,16 @@ differ in tail and sink width, so one cell cannot serve both (design notes, OTA 
 | Block | Size | Area | Extracted wiring | Row of its own configuration | Figure (tt, ss, ff) |
 |---|---|---|---|---|---|
 | pocband_core | 527.7 x 338.6 um | 178,653 um2 | 10,522 fF | ratio of Cs1 and Cs3 to C2 and C1 against 10/127, within +- 0.3 % | -0.018 to +0.043 % over the four ratios |
-| pocband_bias | 427.1 x 129.4 um | 55,265 um2 | 2,060 fF | bias start with a 1 us supply ramp, at most 10 us | 0.93, 0.95, 0.92 us |
+| pocband_bias | 455.2 x 131.8 um | 59,991 um2 | 2,131 fF | bias start with a 1 us supply ramp, at most 10 us | 0.93, 1.13, 0.78 us |
 | pocband_clkgen | 68.4 x 84.7 um | 5,790 um2 | 470 fF | non-overlap, 2 to 5 ns | 3.09, 4.19, 2.51 ns |
 | pocband_comp | 259.7 x 66.3 um | 17,220 um2 | 1,057 fF | trip error without mismatch, within +- 9 mV | -0.047, -0.016, -0.078 mV |
 
 ![Core layout](doc/layout_core.png)
 
-The bias (below) keeps the 1:4 pair of its beta multiplier common-centroid (four and one devices in
-one row, the single one in the middle), the sixteen divider units interdigitated in three groups
-about the row centre with a dummy at each end, and each decoupling capacitor beside the line it
-holds. The bias lines leave at the north edge.
+The bias (below) places the reference's pfet mirror in one row, with the two halves of the vbn
+output at its ends about the diode and its copy, the sixteen divider units interdigitated in three
+groups about the row centre with a dummy at each end, and each decoupling capacitor beside the line
+it holds. The bias lines leave at the north edge.
 
 ![Bias layout](doc/layout_bias.png)
 
@@ -223,8 +222,8 @@ benches through ngspice's d_cosim with Icarus.
 
 | Block | Contents | Ports |
 |---|---|---|
-| pocband_bias | constant-gm bias with start-up, cascode bias voltages, a 5 uA divider for the common-mode reference vcm and a 15 uA divider for the switch levels vcms and vcmi, MIM decoupling; drawn | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
-| pocband_ota | folded cascode, pfet_01v8_lvt input pair, folding sinks on the switched-capacitor common-mode feedback against vcm, whose sink-side switches open on the early phases; parameters wtail (81 um, OTA1 95 um) and wsink (39.5 um, OTA1 44.2 um) | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e |
+| pocband_bias | threshold reference (the gate-source voltage of an lvt nfet over a poly resistor) with start-up, cascode bias voltages, a 5 uA divider for the common-mode reference vcm and a 15 uA divider for the switch levels vcms and vcmi, MIM decoupling; drawn | vdd vss vbn vbp vbpc vbnc vcm vcms vcmi |
+| pocband_ota | folded cascode, pfet_01v8_lvt input pair, folding sinks on the switched-capacitor common-mode feedback against vcm, whose sink-side switches open on the early phases; parameters wtail (81 um, OTA1 95 um) and wsink (43.7 um, OTA1 48.2 um, in 15 fingers) | vdd vss inp inn outp outn vcm vbn vbp vbpc vbnc p1 p1b p2 p2b p1e p2e |
 | pocband_clkgen | non-overlapping phases (p1 while clk is high), early phases, comparator strobe in the second half of p1 gated by cmp_en; drawn | vdd vss clk cmp_en p1 p1b p2 p2b p1e p2e pc |
 | pocband_comp | auto-zeroed four-input preamplifier (tails at half of a 4.5 uA reference), StrongARM latch and SR latch, each input coupled through a 102 fF MIM; preamplifier and reference powered down and output low while en is low; drawn | vdd vss inp inn refp refn vcm p1 p2 pc en out |
 | pocband_core | both integrators' capacitor arrays, their switches, the input trim, and for the hold-phase margins 0.2 pF on each lowpass output (OTA2) and 0.4 pF on each bandpass output (OTA1); drawn | vdd vss inp inn bpp bpn lpp lpn g1p g1n g2p g2n vcm vcmi p1 p1b p2 p2b p1e p2e t0 t1 t2 t3 |
@@ -258,7 +257,7 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at the corner
 | trim | charge that one p1-to-p2 transfer delivers into a held virtual ground, every code | cin_code0_ff, cin_code2_ff, cin_code15_ff, trim_step_min_ff, trim_step_max_ff |
 | clock | clock generator with the core and the other gate loads; the lead is read from both halves of every left-plate gate | clk_nonoverlap_ns, clk_early_lead_ns, clk_early_lead_max_ns, clk_phase_ns, clk_strobe_rise_ns |
 | comp | binary search of the trip point at the 400 mV threshold, with the threshold common mode 10 mV above and below vcm, and at the third strobe after en rises; supply current with en low and high; a mismatch sample runs only the centred and wake-up searches | offset_mv, offset_cmhi_mv, offset_cmlo_mv, offset_wake_mv, idle_ua, active_ua, decision_ns, input_load_ff |
-| bias | whole circuit as the load of the bias, clock held, supply ramped from 0 in 1 us and in 1 ms; last time that the bias current, read through a replica of the degeneration resistor, lies outside 5 % of its operating point | start_1us_us, start_1ms_us, ibias_ua |
+| bias | whole circuit as the load of the bias, clock held, supply ramped from 0 in 1 us and in 1 ms; last time that the reference's branch current (half the vbn current), read through a replica of its resistor, lies outside 5 % of its operating point | start_1us_us, start_1ms_us, ibias_ua |
 | ratio | extracted core alone (signoff/pocband_core.toml), charge of one transfer into each held virtual ground | cs1p_err_pct, cs1n_err_pct, cs3p_err_pct, cs3n_err_pct |
 | model | `model/bench.py`: block runs at the corner (both OTAs' DC gain, input capacitance and `.noise`, the extracted core's capacitors and trim steps by charge transfer, 30 fixed-seed mismatch samples of the comparator, 16 of both OTAs' input offset in unity gain), then 200 Monte Carlo draws of MIM unit mismatch, trip error and OTA2's offset, each calibrated by the search of `pocband_cal` and its peak found | cal_yield_pct, f0_khz, q, gain_code2_db, noise_uvrms and the block figures |
 | agree | `model/agree.py`: the whole circuit at code 2 with a tone at 100 kHz from the p1 edge at 12.01 us, 342 cycles, and the model from the same edge with its own block runs; both read at cycle 300 by `tools/amplitude_read.py` | error_db, transistor_mv, model_mv |

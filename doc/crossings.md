@@ -36,23 +36,24 @@ both low or both high. The configuration is written to `build/sweep/sweep.toml` 
 `signoff/pocband.toml`, so CI does not run it), each bench runs with its own `--out` folder, and the
 target prints signoff's table of each bench. Rows with a supply in their `at` key (swing, switch) run
 at that supply at every corner, so their 1.98 V corners repeat the 1.62 V ones. The runs below were
-made on the extracted core, bias, clock generator and comparator, with the OTA on its schematic, after
-the 0.4 pF bandpass compensation and the 15 uA divider (`build/sweep/BENCH`). The ota and swing runs
-predate the move of the comparator's vcm track, which changes only its coupling to the phase edges
-and no DC or AC figure of these benches.
+made on the extracted core, bias, clock generator and comparator, with the OTA on its schematic
+(`build/sweep/BENCH`). The ota and swing runs were made with the bias's threshold reference and the
+sinks at 44.1 and 39.41 um. The clock and switch runs predate the threshold reference, which feeds
+neither bench, and the move of the comparator's vcm track, which changes only its coupling to the
+phase edges.
 
 | Row | Limit | Worst | Where | Range over the 40 corners |
 |---|---|---|---|---|
-| ota1_gain | at least 50 dB | 55.0 | fs_1v62_85c_rclow | 55.0 to 63.2 |
-| ota2_gain | at least 50 dB | 54.6 | fs_1v62_85c_rclow | 54.6 to 62.8 |
-| ota1_pm, lowest of p1, p2, unloaded and 0.5 pF | at least 60 deg | 66.2 | ss_1v98_m40c_rclow | 66.2 to 73.6 |
-| ota2_pm | at least 60 deg | 65.9 | ss_1v98_m40c_rclow | 65.9 to 73.0 |
-| ota1_cm_pm | at least 60 deg | 90.4 | fs_1v98_85c_rchigh | 90.4 to 98.4 |
-| ota2_cm_pm | at least 60 deg | 83.7 | fs_1v62_m40c_rchigh | 83.7 to 92.8 |
-| ota1_cm_error, static | within +- 10 mV | -9.76 | ss_1v62_85c_rclow | -9.76 to 5.87 |
-| ota2_cm_error, static | within +- 10 mV | -9.58 | ss_1v62_85c_rclow | -9.58 to 6.27 |
-| ota1_gain_swing, at 1.62 V | at least 50 dB | **44.7** | fs_1v62_85c_rclow | 44.7 to 60.3 |
-| ota2_gain_swing, at 1.62 V | at least 50 dB | **44.3** | fs_1v62_85c_rclow | 44.3 to 59.8 |
+| ota1_gain | at least 50 dB | 56.1 | fs_1v62_85c_rclow | 56.1 to 63.5 |
+| ota2_gain | at least 50 dB | 55.7 | fs_1v62_85c_rclow | 55.7 to 63.1 |
+| ota1_pm, lowest of p1, p2, unloaded and 0.5 pF | at least 60 deg | 65.7 | ss_1v98_m40c_rclow | 65.7 to 73.3 |
+| ota2_pm | at least 60 deg | 65.4 | ss_1v98_m40c_rclow | 65.4 to 72.7 |
+| ota1_cm_pm | at least 60 deg | 90.9 | fs_1v98_85c_rchigh | 90.9 to 96.9 |
+| ota2_cm_pm | at least 60 deg | 84.0 | ss_1v62_m40c_rchigh | 84.0 to 91.5 |
+| ota1_cm_error, static | within +- 10 mV | -9.86 | ss_1v62_85c_rclow | -9.86 to 6.08 |
+| ota2_cm_error, static | within +- 10 mV | -9.69 | ss_1v62_85c_rclow | -9.69 to 6.47 |
+| ota1_gain_swing, at 1.62 V | at least 50 dB | **49.3** | fs_1v62_85c_rclow | 49.3 to 60.3 |
+| ota2_gain_swing, at 1.62 V | at least 50 dB | **49.0** | fs_1v62_85c_rclow | 49.0 to 59.9 |
 | clock_nonoverlap | 2 to 5 ns | 2.38 | ff_1v98_m40c_rclow | 2.38 to 4.47 |
 | clock_early_lead | 1 to 2 ns | 1.019 | fs_1v62_m40c_rclow | 1.019 to 1.826 |
 | clock_early_lead_max | 1 to 2 ns | 1.981 | sf_1v98_85c_rchigh | 1.172 to 1.981 |
@@ -60,21 +61,21 @@ and no DC or AC figure of these benches.
 | switch_ron_cs (stretch), at 1.62 V | at most 2 kOhm | 0.71 | ss_1v62_m40c_rchigh | 0.26 to 0.71 |
 | switch_ron_cin (stretch), at 1.62 V | at most 5 kOhm | 3.52 | ss_1v62_m40c_rchigh | 1.00 to 3.52 |
 | switch_ron_cs2 (stretch), at 1.62 V | at most 5 kOhm | 2.13 | ss_1v62_m40c_rchigh | 0.40 to 2.13 |
-| ota1_pm_design, ota2_pm_design (stretch) | at least 70 deg | 66.2, 65.9 | ss_1v98_m40c_rclow | missed at 23 and 29 corners |
+| ota1_pm_design, ota2_pm_design (stretch) | at least 70 deg | 65.7, 65.4 | ss_1v98_m40c_rclow | missed at 24 and 30 corners |
 
-Every row holds over the sweep but the gain at full swing, which falls to 44.7 and 44.3 dB with fs
-transistors at 85 C and res and cap low, where the bias current is highest; the same corner with res
-and cap high gives 50.8 and 50.5 dB. The miss is listed in
-`signoff/pending`. Before the 0.4 pF on each bandpass output OTA1's margin fell to 59.2 deg at
-ss_1v98_m40c_rclow and 59.3 deg at sf_1v98_m40c_rclow with the comparator as its load, and before the
-clock generator's lead capacitors went to 3 um the drawn generator led by up to 2.20 ns
-(`doc/attempts/clock_lead_drawn-1.md` and `-2.md`). The static common-mode error leaves 0.24 mV at
-ss_1v62_85c_rclow.
+Every row holds over the sweep but the gain at full swing, which falls to 49.3 and 49.0 dB with fs
+transistors at 85 C and res and cap low; the same corner with res and cap high gives 53.1 and 52.7
+dB. The miss is listed in `signoff/pending`. Before the 0.4 pF on each bandpass output OTA1's margin
+fell to 59.2 deg at ss_1v98_m40c_rclow and 59.3 deg at sf_1v98_m40c_rclow with the comparator as its
+load, and before the clock generator's lead capacitors went to 3 um the drawn generator led by up to
+2.20 ns (`doc/attempts/clock_lead_drawn-1.md` and `-2.md`). The static common-mode error leaves 0.14
+mV at ss_1v62_85c_rclow.
 
 ## Results
 
 The tables of this section, but the cm table, predate the drawn bias, clock generator and comparator,
-the comparator's lower current, the 0.4 pF bandpass compensation and the 15 uA divider; the corner
+the comparator's lower current, the 0.4 pF bandpass compensation, the 15 uA divider and the bias's
+threshold reference; the corner
 sweep above covers the ota, clock and switch benches in their place. They have not been rerun, and
 they stand as the record of the design at that state.
 
@@ -107,31 +108,30 @@ and at ff_1v98_85c with the supply at 1.62 V: 60.0 and 59.5 dB, and 50.5 and 50.
 
 The whole circuit at code 15 with the comparator strobing and a settled tone of 510 to 515 mV peak
 differential at the bandpass output. Each figure is the reading farthest from vcm over the last 64
-cycles, at a charge tolerance of 1 fC. This table was rerun on the final netlists (extracted core,
-bias, clock generator and comparator, with the comparator's vcm track moved; run
-`build/sim/crossings_cm2`).
+cycles, at a charge tolerance of 1 fC. This table was rerun with the bias's threshold reference and
+the fingered sinks (extracted core, bias, clock generator and comparator; run
+`build/sim/crossings_cm4`).
 
 | Figure | Limit | ss_1v62_m40c | ff_1v62_85c | ss_1v62_m40c_rclow | ff_1v98_85c_rchigh | ff_1v98_m40c_rclow |
 |---|---|---|---|---|---|---|
-| bp_cm_p1_mv | within +- 10 mV | -6.58 | -2.28 | -7.19 | 8.11 | 9.51 |
-| bp_cm_p2_mv | within +- 10 mV | -5.31 | -1.58 | -5.88 | 7.24 | 8.55 |
-| lp_cm_p1_mv | within +- 10 mV | -5.95 | -2.30 | -6.83 | 7.69 | 9.37 |
-| lp_cm_p2_mv | within +- 10 mV | -4.86 | -1.43 | -5.52 | 7.21 | 8.65 |
+| bp_cm_p1_mv | within +- 10 mV | -5.12 | -1.23 | -8.06 | 8.61 | 6.14 |
+| bp_cm_p2_mv | within +- 10 mV | -3.86 | 0.92 | -6.56 | 7.22 | 5.71 |
+| lp_cm_p1_mv | within +- 10 mV | -5.17 | -1.96 | -8.55 | 7.16 | 4.45 |
+| lp_cm_p2_mv | within +- 10 mV | -4.07 | -0.90 | -7.11 | 7.04 | 4.30 |
 
 | Figure | fs_1v62_m40c_rclow | sf_1v62_85c_rchigh | fs_1v62_85c_rchigh |
 |---|---|---|---|
-| bp_cm_p1_mv | -5.44 | -1.43 | -7.06 |
-| bp_cm_p2_mv | -4.21 | -1.34 | -6.16 |
-| lp_cm_p1_mv | -5.00 | -1.52 | -6.83 |
-| lp_cm_p2_mv | -3.71 | -1.25 | -5.74 |
+| bp_cm_p1_mv | -5.77 | 1.52 | -1.37 |
+| bp_cm_p2_mv | -3.53 | -1.23 | 0.98 |
+| lp_cm_p1_mv | -6.02 | -2.07 | -1.53 |
+| lp_cm_p2_mv | -4.19 | -1.54 | 1.24 |
 
-At tt_1v80_27c and ff_1v98_85c the late-p1 readings are 1.39 and 1.41 mV, and 7.20 and 6.64 mV
-(clean-clone run named in the README). The highest reading, 9.51 mV at ff_1v98_m40c_rclow, leaves
-0.49 mV of the row. Before the comparator's vcm track was moved from beside p1, the late-p2 readings
-of this run were 2.8 to 5.7 mV higher, and 12.0 and 12.1 mV at ff_1v98_m40c_rclow (design notes, Phase
-edges on vcm). The spread follows the supply more than the process: the static offset rises by about
-4 mV from 1.62 to 1.98 V, and the clocked switch charge by about 2 mV (design notes, sink width
-centred over the corners). The power figure that this bench also prints is judged at tt_1v80_27c only.
+At tt_1v80_27c and ff_1v98_85c the late-p1 readings are 1.96 and 1.16 mV, and 7.75 and 6.25 mV
+(same run). The readings lie within -8.55 mV (ss_1v62_m40c_rclow) and +8.61 mV (ff_1v98_85c_rchigh),
+so every corner keeps 1.39 mV of the row. The spread follows the supply more than the process: the
+clocked switch charge adds about 2 mV more at 1.98 V than at 1.62 V (design notes, sink width
+centred over the corners). The power figure that this bench also prints is judged at tt_1v80_27c
+only.
 
 ### settle
 
@@ -142,8 +142,8 @@ centred over the corners). The power figure that this bench also prints is judge
 
 The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. This
 table predates the 0.4 pF on each bandpass output and the settle bench's held virtual grounds and
-output levels, and was not rerun: at ss_1v62_m40c the present bench gives 48.3 and 45.3 ns from an
-output at 0 and 59.1 and 55.5 ns at +-0.45 V differential (README, Results).
+output levels, and was not rerun: at ss_1v62_m40c the present bench gives 35.2 and 33.5 ns from an
+output at 0 and 41.5 and 39.4 ns at +-0.45 V differential (README, Results).
 
 ### switch
 
@@ -250,11 +250,11 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
 
 ## Misses
 
-- Gain at full swing over the corner sweep (open). Both OTAs fall to 44.7 and 44.3 dB with each output
-  0.3 V from vcm at 1.62 V, fs transistors, 85 C and res and cap low, against 50 dB; with res and cap
-  high the same corner gives 50.8 and 50.5 dB. The bias current is highest with the degeneration
-  resistor low; which device leaves saturation has not been read from the operating point yet. The
-  item stands in `signoff/pending` with no attempt recorded yet.
+- Gain at full swing over the corner sweep (open). Both OTAs fall to 49.3 and 49.0 dB with each
+  output 0.3 V from vcm at 1.62 V, fs transistors, 85 C and res and cap low, against 50 dB; with res
+  and cap high the same corner gives 53.1 and 52.7 dB. The bias gives 1.16 of its typical current
+  there, with its resistor low; which device leaves saturation has not been read from the operating
+  point yet. The item stands in `signoff/pending` with no attempt recorded yet.
 - Early lead (mended). Before the mend the lead capacitors were MIM, and the lead was mostly the RC of
   the delay resistor and that MIM. Both move together with the passive corner, so the RC changed by
   1.32 and 0.73 times from typical, and the lead spread from 0.92 ns (ss_1v62_m40c_rclow, p1b) to

@@ -210,9 +210,9 @@ OTA2's feedback sense node). The sense nodes float between their switches, and a
 node (`.options rshunt`) gives them a path without moving a figure (OTA1 common mode -5.008 mV at
 ss_1v62_m40c with and without it).
 
-**OTA not drawn.** The two OTA instances differ in tail and sink width (95 and 44.2 um for OTA1, 81
-and 39.5 um for OTA2), so one drawn cell cannot serve both. Either two cells are drawn, or OTA2 takes
-OTA1's sizes, which costs about 0.06 mW that the power budget does not have.
+**OTA not drawn.** The two OTA instances differ in tail and sink width (95 and 48.2 um for OTA1, 81
+and 43.7 um for OTA2), so one drawn cell cannot serve both. Either two cells are drawn, or OTA2
+takes OTA1's sizes, which costs about 0.06 mW that the power budget does not have.
 
 **Margin row missed after the bandpass compensation.** With 0.4 pF on each bandpass output,
 integrator 1 settles in about 46 ns at ss_1v62_m40c (settle bench, extracted), inside the 50 ns
@@ -272,12 +272,30 @@ dumps into them carried it back to the tested output. Those virtual grounds are 
 100 Ohm, as the integrator's own loop holds them.
 
 **Settling at the levels of normal use.** With the output at +-0.45 V differential, integrator 1
-settles in 59.1 ns and integrator 2 in 55.5 ns at ss_1v62_m40c, against 50 ns. The next integrator's
+settled in 59.1 ns and integrator 2 in 55.5 ns at ss_1v62_m40c, against 50 ns. The next integrator's
 sampling capacitor adds about a fifth of the output level to the jump through C1, the virtual ground
 goes 211 mV off, the fold cascode of the rising side turns off, and that output rises on its top
-source alone. The beta multiplier gives 0.58 of its typical current at this corner, and 30 % more OTA
-current there would meet the row. Not mended: the three attempts below miss, and the rows stand in
-`signoff/pending`.
+source alone. The beta multiplier gave the OTAs only 0.59 of their typical current at this corner.
+A threshold reference in the bias gives them 0.97 of it, and the integrators settle in 41.5 and
+39.4 ns (attempt 4).
+
+**Output common mode after the threshold reference.** With the threshold reference, the clocked
+output common mode of OTA1 reached -10.66 mV at ss_1v62_m40c_rclow (crossings) and 9.99 mV at
+ff_1v98_85c_rchigh, and the static one -10.16 mV at ss_1v62_85c_rclow (corner sweep). At ss the
+static offset fell by about 0.1 mV for each percent of bias current. Each sink was one 44 um device,
+which the kit's binned models make 8 to 18 % denser than the 3 um vbn diode, by an amount that
+follows the gate drive, so the sinks' current at the vbn voltage moved with the bias current. The
+beta multiplier, low at slow and cold, had hidden it. Each sink is now 15 fingers of about 3 um in
+the diode's bin, and the sinks were resized to 48.2 um (OTA1) and 43.7 um (OTA2) to centre the
+spread. The static offset spans -7.3 to +4.3 mV over the corner sweep, against -10.2 to +6.3 mV
+with single devices.
+
+**Model bench stopped on a faulty part.** With the bias's cascode ports swapped (the planted
+fault), the model bench stopped at ss_1v62_m40c and the yield row gave no value. OTA1's output
+common mode sat 220 mV from vcm, and at that difference the comparator's trip points spread from
+-212 to +135 mV, beyond the +-12 mV span of its search. The search now doubles its span, with one
+more step, until the trip point lies inside it, up to +-384 mV, and stops with an error beyond that.
+The healthy part needs only the first span.
 
 **Top sources at the bias diode's length.** The OTA top sources (1 um) mirror the 2 um vbp diode and
 carry 67 uA instead of 60 uA. At 2 um, sized for 60 uA, they gained 1 to 1.2 dB and 0.07 mW, but the
@@ -388,7 +406,8 @@ The model's planted fault is therefore a slip that the trim range cannot absorb:
 pocband_bias with vbnc and vbpc swapped, which left both OTAs at about 37 dB, f0 at 98.8 kHz in the
 model and every draw at code 15 with cal_low (model bench, tt_1v80_27c, patched copy). Since vbpc
 comes from one lvt diode it sits close to vbnc at tt_1v80_27c, and the swap is caught at
-ss_1v62_m40c instead (OTA1 37.7 dB, f0 98.80 kHz, every draw at code 15). A second circuit fault
+ss_1v62_m40c instead. With the threshold reference it gives both OTAs about 25 dB there, f0 95.1 kHz
+and 198 of 200 draws at code 15 with cal_low (model bench, patched copy). A second circuit fault
 reverses the trim pins at the top level, which the model, measuring its trim on the core itself,
 does not see: the agree bench reads 0.36 dB at cycle 300 (patched copy, tt_1v80_27c).
 
@@ -426,3 +445,4 @@ vectors are made before the first analysis.
 | settle_int1_levels, settle_int2_levels | 1, hold-phase compensation out of the integrating phase (removed, the upper bound) | doc/attempts/settle_levels-1.md | 56.3 and 53.8 ns (extracted core, settle copy, ss_1v62_m40c at +0.45 V), not met |
 | settle_int1_levels, settle_int2_levels | 2, OTA current moved from the tail to the top sources, or added | doc/attempts/settle_levels-2.md | 58.7 ns at equal current; 53.0 and 49.5 ns with 67 uA more a OTA, over the power row, not met |
 | settle_int1_levels, settle_int2_levels | 3, sampling capacitor charged in the non-overlap by two added phases | doc/attempts/settle_levels-3.md | 54.3 and 50.7 ns (extracted core, settle copy, ideal phases), not met |
+| settle_int1_levels, settle_int2_levels | 4, threshold reference in the bias in place of the beta multiplier | doc/attempts/settle_levels-4.md | 41.5 and 39.4 ns (extracted, settle, ss_1v62_m40c at -0.45 V), met |
