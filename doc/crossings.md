@@ -38,22 +38,22 @@ target prints signoff's table of each bench. Rows with a supply in their `at` ke
 at that supply at every corner, so their 1.98 V corners repeat the 1.62 V ones. The runs below were
 made on the extracted core, bias, clock generator and comparator, with the OTA on its schematic
 (`build/sweep/BENCH`). The ota and swing runs were made with the bias's threshold reference and the
-sinks at 44.1 and 39.41 um. The clock and switch runs predate the threshold reference, which feeds
+fingered sinks. The clock and switch runs predate the threshold reference, which feeds
 neither bench, and the move of the comparator's vcm track, which changes only its coupling to the
 phase edges.
 
 | Row | Limit | Worst | Where | Range over the 40 corners |
 |---|---|---|---|---|
-| ota1_gain | at least 50 dB | 56.1 | fs_1v62_85c_rclow | 56.1 to 63.5 |
-| ota2_gain | at least 50 dB | 55.7 | fs_1v62_85c_rclow | 55.7 to 63.1 |
-| ota1_pm, lowest of p1, p2, unloaded and 0.5 pF | at least 60 deg | 65.7 | ss_1v98_m40c_rclow | 65.7 to 73.3 |
-| ota2_pm | at least 60 deg | 65.4 | ss_1v98_m40c_rclow | 65.4 to 72.7 |
-| ota1_cm_pm | at least 60 deg | 90.9 | fs_1v98_85c_rchigh | 90.9 to 96.9 |
-| ota2_cm_pm | at least 60 deg | 84.0 | ss_1v62_m40c_rchigh | 84.0 to 91.5 |
-| ota1_cm_error, static | within +- 10 mV | -9.86 | ss_1v62_85c_rclow | -9.86 to 6.08 |
-| ota2_cm_error, static | within +- 10 mV | -9.69 | ss_1v62_85c_rclow | -9.69 to 6.47 |
-| ota1_gain_swing, at 1.62 V | at least 50 dB | **49.3** | fs_1v62_85c_rclow | 49.3 to 60.3 |
-| ota2_gain_swing, at 1.62 V | at least 50 dB | **49.0** | fs_1v62_85c_rclow | 49.0 to 59.9 |
+| ota1_gain | at least 50 dB | 55.8 | fs_1v62_85c_rclow | 55.8 to 63.0 |
+| ota2_gain | at least 50 dB | 55.4 | fs_1v62_85c_rclow | 55.4 to 62.6 |
+| ota1_pm, lowest of p1, p2, unloaded and 0.5 pF | at least 60 deg | 66.0 | ss_1v98_m40c_rclow | 66.0 to 73.4 |
+| ota2_pm | at least 60 deg | 65.6 | ss_1v98_m40c_rclow | 65.6 to 72.9 |
+| ota1_cm_pm | at least 60 deg | 91.3 | fs_1v98_85c_rchigh | 91.3 to 97.3 |
+| ota2_cm_pm | at least 60 deg | 84.7 | ss_1v62_m40c_rchigh | 84.7 to 92.3 |
+| ota1_cm_error, static | within +- 10 mV | -6.90 | ss_1v62_m40c_rclow | -6.90 to 4.30 |
+| ota2_cm_error, static | within +- 10 mV | -7.33 | ss_1v62_m40c_rclow | -7.33 to 4.09 |
+| ota1_gain_swing, at 1.62 V | at least 50 dB | **49.2** | fs_1v62_85c_rclow | 49.2 to 59.9 |
+| ota2_gain_swing, at 1.62 V | at least 50 dB | **48.8** | fs_1v62_85c_rclow | 48.8 to 59.4 |
 | clock_nonoverlap | 2 to 5 ns | 2.38 | ff_1v98_m40c_rclow | 2.38 to 4.47 |
 | clock_early_lead | 1 to 2 ns | 1.019 | fs_1v62_m40c_rclow | 1.019 to 1.826 |
 | clock_early_lead_max | 1 to 2 ns | 1.981 | sf_1v98_85c_rchigh | 1.172 to 1.981 |
@@ -61,15 +61,15 @@ phase edges.
 | switch_ron_cs (stretch), at 1.62 V | at most 2 kOhm | 0.71 | ss_1v62_m40c_rchigh | 0.26 to 0.71 |
 | switch_ron_cin (stretch), at 1.62 V | at most 5 kOhm | 3.52 | ss_1v62_m40c_rchigh | 1.00 to 3.52 |
 | switch_ron_cs2 (stretch), at 1.62 V | at most 5 kOhm | 2.13 | ss_1v62_m40c_rchigh | 0.40 to 2.13 |
-| ota1_pm_design, ota2_pm_design (stretch) | at least 70 deg | 65.7, 65.4 | ss_1v98_m40c_rclow | missed at 24 and 30 corners |
+| ota1_pm_design, ota2_pm_design (stretch) | at least 70 deg | 66.0, 65.6 | ss_1v98_m40c_rclow | missed at 22 and 29 corners |
 
-Every row holds over the sweep but the gain at full swing, which falls to 49.3 and 49.0 dB with fs
-transistors at 85 C and res and cap low; the same corner with res and cap high gives 53.1 and 52.7
+Every row holds over the sweep but the gain at full swing, which falls to 49.2 and 48.8 dB with fs
+transistors at 85 C and res and cap low; the same corner with res and cap high gives 52.9 and 52.4
 dB. The miss is listed in `signoff/pending`. Before the 0.4 pF on each bandpass output OTA1's margin
 fell to 59.2 deg at ss_1v98_m40c_rclow and 59.3 deg at sf_1v98_m40c_rclow with the comparator as its
 load, and before the clock generator's lead capacitors went to 3 um the drawn generator led by up to
-2.20 ns (`doc/attempts/clock_lead_drawn-1.md` and `-2.md`). The static common-mode error leaves 0.14
-mV at ss_1v62_85c_rclow.
+2.20 ns (`doc/attempts/clock_lead_drawn-1.md` and `-2.md`). The static common-mode error leaves 2.67
+mV at ss_1v62_m40c_rclow.
 
 ## Results
 
@@ -250,11 +250,12 @@ corners. The sigma is about 1.5 times the 1 mV budget of the plan at ff and with
 
 ## Misses
 
-- Gain at full swing over the corner sweep (open). Both OTAs fall to 49.3 and 49.0 dB with each
+- Gain at full swing over the corner sweep (open). Both OTAs fall to 49.2 and 48.8 dB with each
   output 0.3 V from vcm at 1.62 V, fs transistors, 85 C and res and cap low, against 50 dB; with res
-  and cap high the same corner gives 53.1 and 52.7 dB. The bias gives 1.16 of its typical current
-  there, with its resistor low; which device leaves saturation has not been read from the operating
-  point yet. The item stands in `signoff/pending` with no attempt recorded yet.
+  and cap high the same corner gives 52.9 and 52.4 dB. The bias gives 1.16 of its typical current
+  there, with its resistor low. OTA1's pfet cascode on the output at +0.3 V keeps only 11 mV above
+  saturation there (swing bench, x_op line). The item stands in `signoff/pending` with no attempt
+  recorded yet.
 - Early lead (mended). Before the mend the lead capacitors were MIM, and the lead was mostly the RC of
   the delay resistor and that MIM. Both move together with the passive corner, so the RC changed by
   1.32 and 0.73 times from typical, and the lead spread from 0.92 ns (ss_1v62_m40c_rclow, p1b) to
