@@ -24,8 +24,9 @@ xinnd fp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=
 * over the corners, not at one of them. It is fifteen fingers near the 3 um width of the vbn diode,
 * in the diode's model bin: one wide device ran 8 to 18 % denser, by an amount that follows the bias
 * current at ss and moved the offset by 0.1 mV for each percent of current.
-xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink/15} l=1 m=15 ad={0.29*wsink/15} as={0.29*wsink/15} pd={2*wsink/15+0.58} ps={2*wsink/15+0.58} $ tail/2 + cascode current
-xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink/15} l=1 m=15 ad={0.29*wsink/15} as={0.29*wsink/15} pd={2*wsink/15+0.58} ps={2*wsink/15+0.58}
+* mult gives the kit's mismatch draw the area of all fifteen fingers, which m alone leaves at one.
+xcmp fp cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink/15} l=1 m=15 mult=15 ad={0.29*wsink/15} as={0.29*wsink/15} pd={2*wsink/15+0.58} ps={2*wsink/15+0.58} $ tail/2 + cascode current
+xcmn fn cmfb vss vss sky130_fd_pr__nfet_01v8 w={wsink/15} l=1 m=15 mult=15 ad={0.29*wsink/15} as={0.29*wsink/15} pd={2*wsink/15+0.58} ps={2*wsink/15+0.58}
 
 * cascodes and top current sources
 xncp outp vbnc fp vss sky130_fd_pr__nfet_01v8 w=100 l=0.75 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16 $ low vdsat and gds at 0.3 v of swing, fold pole traded for it

@@ -287,8 +287,11 @@ which the kit's binned models make 8 to 18 % denser than the 3 um vbn diode, by 
 follows the gate drive, so the sinks' current at the vbn voltage moved with the bias current. The
 beta multiplier, low at slow and cold, had hidden it. Each sink is now 15 fingers of about 3 um in
 the diode's bin, and the sinks were resized to 48.2 um (OTA1) and 43.7 um (OTA2) to centre the
-spread. The static offset spans -7.3 to +4.3 mV over the corner sweep, against -10.2 to +6.3 mV
-with single devices.
+spread. The static offset spans -7.3 to +4.3 mV over the corner sweep, against -10.2 to +6.3 mV with
+single devices. With m=15 alone the OTAs' input offset sigma doubled to 2.9 mV (model bench, 16
+samples), because the kit draws one mismatch for the instance from the area of one finger. The
+instances carry mult=15 as well, which gives the draw the area of all fifteen, and the sigma is 1.45
+and 1.60 mV again.
 
 **Model bench stopped on a faulty part.** With the bias's cascode ports swapped (the planted
 fault), the model bench stopped at ss_1v62_m40c and the yield row gave no value. OTA1's output
