@@ -638,5 +638,5 @@ Later findings
        slew: 59.1 and 55.5 ns at ss_1v62_m40c.
      - high
      - Threshold reference in the bias, so the OTAs keep 0.97 of their typical current there:
-       41.5 and 39.4 ns.
+       41.9 and 39.9 ns.
      - ``settle_int1_levels``, ``settle_int2_levels``.

@@ -39,28 +39,28 @@ calibration on transistors).
 
 | Row | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Source |
 |---|---|---|---|---|---|
-| f0, from the ring | 98.0 to 102.0 kHz | 100.04 | 100.01 | 100.03 | extracted |
-| Q, from the ring | | 15.47 | 15.46 | 15.45 | extracted |
-| Start-up | at most 10 us | 4.94 | 5.31 | 4.94 | extracted |
-| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 35.2 | | extracted |
-| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 33.5 | | extracted |
-| Integrator 1 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 41.5 | | extracted |
-| Integrator 2 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 39.4 | | extracted |
-| OTA1 DC gain | at least 50 dB | 61.1 | 61.7 | 59.9 | extracted |
-| OTA2 DC gain | at least 50 dB | 60.8 | 61.3 | 59.6 | extracted |
-| OTA1 phase margin, lowest of p1, p2 and both loads, comparator on the outputs | at least 60 deg | 69.9 | 68.5 | 70.8 | extracted |
-| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.4 | 67.5 | 70.2 | extracted |
-| OTA1 common-mode phase margin | at least 60 deg | 93.2 | 92.5 | 94.9 | extracted |
-| OTA2 common-mode phase margin | at least 60 deg | 88.3 | 84.0 | 90.6 | extracted |
+| f0, from the ring | 98.0 to 102.0 kHz | 100.03 | 100.00 | 100.02 | extracted |
+| Q, from the ring | | 15.44 | 15.43 | 15.42 | extracted |
+| Start-up | at most 10 us | 4.19 | 5.31 | 4.94 | extracted |
+| Integrator 1 settling to 0.1 % | at most 50 ns at ss | | 35.6 | | extracted |
+| Integrator 2 settling to 0.1 % | at most 50 ns at ss | | 33.8 | | extracted |
+| Integrator 1 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 41.9 | | extracted |
+| Integrator 2 settling to 0.1 %, output at +-0.45 V differential | at most 50 ns at ss | | 39.9 | | extracted |
+| OTA1 DC gain | at least 50 dB | 60.7 | 61.2 | 59.6 | extracted |
+| OTA2 DC gain | at least 50 dB | 60.3 | 60.7 | 59.2 | extracted |
+| OTA1 phase margin, lowest of p1, p2 and both loads, comparator on the outputs | at least 60 deg | 70.1 | 68.7 | 71.0 | extracted |
+| OTA2 phase margin, lowest of p1, p2 and both loads | at least 60 deg | 69.6 | 67.7 | 70.5 | extracted |
+| OTA1 common-mode phase margin | at least 60 deg | 93.5 | 93.0 | 95.0 | extracted |
+| OTA2 common-mode phase margin | at least 60 deg | 89.0 | 84.7 | 91.2 | extracted |
 | Comparator trip error at 400 mV, mean +- 3 sigma of 30 samples, one strobe after reset | within +- 9 mV | -4.10 to 3.40 | | | extracted |
-| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.68 | | | extracted |
+| Gain at 100 kHz, code 2, whole circuit | 10.0 to 12.3 dB | 11.67 | | | extracted |
 | Power while filtering | at most 2.0 mW | 1.931 | | | extracted |
 | Peak gain within 12.0 +- 0.4 dB after calibration, 200 draws | at least 99 % | 100 | 100 | 100 | model |
-| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.013 | | | extracted and model |
+| Model against transistors at cycle 300 of a tone at f0 | at most 0.3 dB | 0.014 | | | extracted and model |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Worst setup and hold slack after routing, slow and fast libraries, 5 % derate | at least 0 ns | 96.84, 0.088 | | | OpenROAD flow |
 | Routing and antenna violations | 0 | 0 | | | OpenROAD flow |
-| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 174 | 155 | 197 | model |
+| Output noise, 10 kHz to 1 MHz, estimate (stretch) | at most 200 uVrms | 173 | 155 | 197 | model |
 
 Rows of the project, which gate CI like the rows above:
 
@@ -68,26 +68,26 @@ Rows of the project, which gate CI like the rows above:
 |---|---|---|---|---|---|
 | Power while calibrating, code 15, comparator strobing, without the logic | at most 2.0 mW | 1.959 | | | extracted |
 | Logic power at the typical library, 8 MHz | at most 0.05 mW | 0.021 | | | OpenROAD flow |
-| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.04 | 100.01 | 100.03 | extracted |
-| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | -0.14, 0.16 | -6.93, -6.64 | 4.96, 5.26 | extracted |
-| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.36, 1.45 / 1.70, 1.94 | -8.29, -7.86 / -7.04, -6.78 | 9.52, 8.76 / 8.67, 8.53 | extracted |
-| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 60.1, 59.7 | 53.7, 53.3 | extracted |
+| f0 centred for calibration at 100 kHz | 99.6 to 100.4 kHz | 100.03 | 100.00 | 100.02 | extracted |
+| OTA1, OTA2 output common mode against vcm, static phases | within +- 10 mV | 0.35, -0.14 | -3.88, -4.06 | 3.11, 2.69 | extracted |
+| OTA1, OTA2 output common mode against vcm, clocked at full swing, late in p1 / p2 | within +- 10 mV | 1.96, 1.16 / 2.19, 1.65 | -5.12, -5.17 / -3.86, -4.07 | 7.75, 6.25 / 6.80, 5.94 | extracted |
+| OTA1, OTA2 DC gain with each output 0.3 V from vcm, at 1.62 V | at least 50 dB | | 59.7, 59.2 | 53.4, 52.9 | extracted |
 | Clock non-overlap | 2 to 5 ns | 3.21 | 4.39 | 2.61 | extracted |
 | Early-phase lead, earlier and later half | 1 to 2 ns | 1.41, 1.57 | 1.49, 1.66 | 1.39, 1.49 | extracted |
 | Comparator trip error, threshold common mode +10 / -10 mV | within +- 9 mV | 0.34 / -0.44 | 0.47 / -0.53 | 0.22 / -0.34 | extracted |
 | Comparator trip error at the third strobe after en rises, mean +- 3 sigma of 30 samples | within +- 9 mV | -4.19 to 3.56 | -6.04 to 5.45 | | extracted |
-| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.95, 690.6 | 1.09, 860.9 | 0.78, 597.0 | extracted |
+| Bias start, supply ramp of 1 us and of 1 ms | at most 10 and 1010 us | 0.95, 689.7 | 1.09, 861.1 | 0.78, 597.0 | extracted |
 | Smallest trim step, every one of 30 mismatch samples | at least 1 fF | 8.53 to 8.63 | | | extracted |
-| Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.06 | 100.09 | model |
-| Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.69 | | | model |
+| Model f0 within 0.4 % of 100 kHz | 99.6 to 100.4 kHz | 100.08 | 100.05 | 100.08 | model |
+| Model gain at 100 kHz, code 2 | 10.0 to 12.3 dB | 11.67 | | | model |
 
 Goals of the project, which also gate CI, hold the model to the transistors and add the logic's
 power to the whole circuit's:
 
 | Goal | Limit | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| Model f0 against ring f0 | at most 0.3 % | 0.049 | 0.051 | 0.058 |
-| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.004 | | |
+| Model f0 against ring f0 | at most 0.3 % | 0.049 | 0.049 | 0.065 |
+| Model gain at code 2 against the tone bench | at most 0.3 dB | 0.005 | | |
 | Power while filtering, with the logic | at most 2.0 mW | 1.951 | | |
 | Power while calibrating, with the logic | at most 2.0 mW | 1.980 | | |
 
@@ -95,34 +95,32 @@ Design targets (stretch rows, printed, gating nothing), all extracted:
 
 | Check | Target | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c |
 |---|---|---|---|---|
-| OTA1, OTA2 phase margin at ss | at least 70 deg | | 68.5, 67.5 (both missed) | |
+| OTA1, OTA2 phase margin at ss | at least 70 deg | | 68.7, 67.7 (both missed) | |
 | Switch on-resistance at 1.62 V over vcm +- 0.3 V: Cs1/Cs3, Cin, Cs2 | 2, 5, 5 kOhm | | 0.71, 3.51, 2.13 | 0.30, 1.01, 0.40 |
 | Trim step, smallest and largest | 6 to 10 fF | 8.58, 9.44 | 9.96, 11.11 (missed) | 7.40, 7.90 |
 | Shorter phase | at least 55 ns | 58.9 | 57.4 | 59.5 |
-| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 35.2, 33.5 | |
+| Settling with 10 % margin, integrator 1 and 2 | at most 45 ns | | 35.6, 33.8 | |
 
 The ff column of the switch row and of the gain at 0.3 V a side is at 1.62 V. The phase-margin
 target, which the settling budget assumed, is missed because the cascodes are sized for the gain at
 full swing. Both integrators settle inside the 10 % margin, from an output at 0 and at +-0.45 V
-differential, because the bias's threshold reference gives the OTAs 0.97 of their typical current
-at ss_1v62_m40c. Integrator 1 carries 0.4 pF on each bandpass output that keeps OTA1's hold-phase
-margin over 65 deg at every corner of the sweep (design review, case 42). The clocked output common
-mode leaves 0.48 mV to its limit at ff_1v98_85c, and the static one 0.14 mV at ss_1v62_85c_rclow of
-the corner sweep (design notes, output common mode after the threshold reference). The calibrating
-power leaves 0.020 mW with the logic. The largest trim step misses its target at the high cap
-corner, and the search needs only positive steps. The OTA gain at ff is just under the plan's 60 dB
-design target (59.6 dB).
+differential, because the bias's threshold reference gives the OTAs 0.97 of their typical current at
+ss_1v62_m40c. Integrator 1 carries 0.4 pF on each bandpass output that keeps OTA1's hold-phase
+margin over 65 deg at every corner of the sweep (design review, case 42). The calibrating power
+leaves 0.020 mW with the logic. The largest trim step misses its target at the high cap corner, and
+the search needs only positive steps. The OTA gain at ff is just under the plan's 60 dB design
+target (59.2 dB).
 
 The drawn blocks' own configurations (section Drawn blocks) pass DRC with KLayout's deck and Magic's
 full rules, LVS and extraction, and the row of each.
 
-CI took 46 and 48 minutes on 8 cores in its last two clean-clone runs, against the 30 minutes it
-aims at. The main configuration's rows took 30 and 35 minutes, because the tone run (about 18
-minutes with the cores shared) starts only after the rows that the limits file lists before it have
-taken the cores, and the two settle runs at the output levels (about 12 minutes at ss_1v62_m40c)
-start with it. Its four planted faults took 9 to 10 minutes, most of it the agree bench that the
-trim-order fault reruns. The four drawn blocks' configurations take 3 minutes together. The
-comparator's mismatch samples now run only the searches that their rows read.
+CI took 51 minutes on 8 cores in its last clean-clone run, against the 30 minutes it aims at. The
+main configuration's rows took 36 minutes, because the tone run (24 minutes with the cores shared)
+starts only after the rows that the limits file lists before it have taken the cores, and the two
+settle runs at the output levels (11 minutes each at ss_1v62_m40c) start with it. Its four
+planted faults took 11 minutes, most of it the agree bench that the trim-order fault reruns. The four
+drawn blocks' configurations take 3 minutes together. The comparator's mismatch samples run only
+the searches that their rows read.
 
 ![Bandpass output after the input step](doc/ring_tt.png)
 

@@ -142,8 +142,8 @@ only.
 
 The settling row is set at ss_1v62_m40c only, and the other corners are shown for comparison. This
 table predates the 0.4 pF on each bandpass output and the settle bench's held virtual grounds and
-output levels, and was not rerun: at ss_1v62_m40c the present bench gives 35.2 and 33.5 ns from an
-output at 0 and 41.5 and 39.4 ns at +-0.45 V differential (README, Results).
+output levels, and was not rerun: at ss_1v62_m40c the present bench gives 35.6 and 33.8 ns from an
+output at 0 and 41.9 and 39.9 ns at +-0.45 V differential (README, Results).
 
 ### switch
 

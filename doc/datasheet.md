@@ -82,15 +82,15 @@ OpenROAD flow.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Centre frequency f0 | ring after an input step | 100.01 | 100.04 | 100.04 | 98 to 102 | kHz | extracted |
-| Q | ring after an input step | 15.45 | 15.47 | 15.47 | | | extracted |
-| Gain at 100 kHz before calibration | code 2 | | 11.68 | | 10.0 to 12.3 | dB | extracted |
-| Peak gain after calibration | 200 draws at each corner | 11.80 | | 12.10 | 12.0 +- 0.4 | dB | model |
+| Centre frequency f0 | ring after an input step | 100.00 | 100.03 | 100.03 | 98 to 102 | kHz | extracted |
+| Q | ring after an input step | 15.42 | 15.44 | 15.44 | | | extracted |
+| Gain at 100 kHz before calibration | code 2 | | 11.67 | | 10.0 to 12.3 | dB | extracted |
+| Peak gain after calibration | 200 draws at each corner | 11.78 | | 12.08 | 12.0 +- 0.4 | dB | model |
 | Draws within 12.0 +- 0.4 dB | 200 draws at each corner | 100 | 100 | 100 | at least 99 | % | model |
 | Code after calibration | nominal draw | 3 | 3 | 4 | | | model |
-| Output noise | 10 kHz to 1 MHz, differential, estimate | 155 | 174 | 197 | 200 (aim) | uVrms | model |
-| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.013 | | at most 0.3 | dB | extracted and model |
-| Start-up | bias and output common modes settled | 4.94 | 4.94 | 5.31 | at most 10 | us | extracted |
+| Output noise | 10 kHz to 1 MHz, differential, estimate | 155 | 173 | 197 | 200 (aim) | uVrms | model |
+| Model against transistors | amplitude at cycle 300 of a tone at f0 | | 0.014 | | at most 0.3 | dB | extracted and model |
+| Start-up | bias and output common modes settled | 4.19 | 4.19 | 5.31 | at most 10 | us | extracted |
 | Supply power | filtering, comparator off, without the logic | | 1.931 | | at most 2.0 | mW | extracted |
 | Supply power | calibrating at code 15, comparator strobing, without the logic | | 1.959 | | at most 2.0 | mW | extracted |
 | Logic power | typical library, 8 MHz, default activity | | 0.021 | | | mW | OpenROAD flow |
@@ -98,20 +98,20 @@ OpenROAD flow.
 | Comparator supply current | en high, en low | 11.9, 1.5 | 16.5, 1.7 | 21.9, 2.2 | | uA | extracted |
 | Comparator decision time | 1 mV over the trip point | 2.6 | 3.4 | 5.7 | 10 (budget) | ns | extracted |
 | Comparator input load | each input | 19.7 | 19.8 | 20.1 | 100 (budget) | fF | extracted |
-| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step, output at 0 | | | 35.2 | at most 50 | ns | extracted |
-| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step, output at 0 | | | 33.5 | at most 50 | ns | extracted |
-| Integrator 1 settling to 0.1 % | as above, output at +-0.45 V differential | | | 41.5 | at most 50 | ns | extracted |
-| Integrator 2 settling to 0.1 % | as above, output at +-0.45 V differential | | | 39.4 | at most 50 | ns | extracted |
-| OTA1 DC gain | | 59.9 | 61.1 | 61.7 | at least 50 | dB | extracted |
-| OTA2 DC gain | | 59.6 | 60.8 | 61.3 | at least 50 | dB | extracted |
-| OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 53.7, 53.3 | | 60.1, 59.7 | at least 50 | dB | extracted |
-| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF, comparator on the outputs | 68.5 | 69.9 | 70.8 | at least 60 | deg | extracted |
-| OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 67.5 | 69.4 | 70.2 | at least 60 | deg | extracted |
-| OTA1 common-mode phase margin | | 92.5 | 93.2 | 94.9 | at least 60 | deg | extracted |
-| OTA2 common-mode phase margin | | 84.0 | 88.3 | 90.6 | at least 60 | deg | extracted |
-| OTA input offset | sigma of 16 samples, OTA1, OTA2 | 1.42, 1.58 | 1.43, 1.58 | 1.45, 1.59 | | mV | schematic |
-| Output common mode against vcm, static phases | OTA1, OTA2 | -6.93, -6.64 | -0.14, 0.16 | 4.96, 5.26 | +- 10 | mV | extracted |
-| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -8.29, -7.86 | 1.70, 1.94 | 9.52, 8.76 | +- 10 | mV | extracted |
+| Integrator 1 settling to 0.1 % | ss_1v62_m40c, code 15, full-scale step, output at 0 | | | 35.6 | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | ss_1v62_m40c, full-scale step, output at 0 | | | 33.8 | at most 50 | ns | extracted |
+| Integrator 1 settling to 0.1 % | as above, output at +-0.45 V differential | | | 41.9 | at most 50 | ns | extracted |
+| Integrator 2 settling to 0.1 % | as above, output at +-0.45 V differential | | | 39.9 | at most 50 | ns | extracted |
+| OTA1 DC gain | | 59.6 | 60.7 | 61.2 | at least 50 | dB | extracted |
+| OTA2 DC gain | | 59.2 | 60.3 | 60.7 | at least 50 | dB | extracted |
+| OTA1, OTA2 DC gain at 0.3 V a side | 1.62 V, ss -40 C and ff 85 C | 53.4, 52.9 | | 59.7, 59.2 | at least 50 | dB | extracted |
+| OTA1 phase margin | lowest of p1, p2, unloaded and 0.5 pF, comparator on the outputs | 68.7 | 70.1 | 71.0 | at least 60 | deg | extracted |
+| OTA2 phase margin | lowest of p1, p2, unloaded and 0.5 pF | 67.7 | 69.6 | 70.5 | at least 60 | deg | extracted |
+| OTA1 common-mode phase margin | | 93.0 | 93.5 | 95.0 | at least 60 | deg | extracted |
+| OTA2 common-mode phase margin | | 84.7 | 89.0 | 91.2 | at least 60 | deg | extracted |
+| OTA input offset | sigma of 16 samples, OTA1, OTA2 | 1.44, 1.60 | 1.45, 1.60 | 1.47, 1.61 | | mV | schematic |
+| Output common mode against vcm, static phases | OTA1, OTA2 | -3.88, -4.06 | 0.35, -0.14 | 3.11, 2.69 | +- 10 | mV | extracted |
+| Output common mode against vcm, clocked | OTA1, OTA2; code 15, comparator strobing, 513 mV peak differential; farther of late p1 and late p2 | -5.12, -5.17 | 2.19, 1.65 | 7.75, 6.25 | +- 10 | mV | extracted |
 | Comparator trip error at 400 mV | mean +- 3 sigma, 30 samples, one strobe after reset | -4.10 | | 3.40 | +- 9 | mV | extracted |
 | Comparator trip error at the third strobe after en rises | mean +- 3 sigma, 30 samples at tt and ss | -6.04 | | 5.45 | +- 9 | mV | extracted |
 | Smallest step between codes | | 7.40 | 8.58 | 9.96 | | fF | extracted |
@@ -173,9 +173,9 @@ of the three corners; the amplitude and the threshold have none, for the reason 
 
 | Quantity | Nominal | tt_1v80_27c | ss_1v62_m40c | ff_1v98_85c | Limit |
 |---|---|---|---|---|---|
-| Tone frequency | 100 kHz | -0.8 to +1.0 % | -0.8 to +0.9 % | -0.7 to +0.8 % | +- 0.7 % |
-| Tone amplitude | 100 mV peak differential | -3.7 to +2.6 % | -3.9 to +1.8 % | -2.8 to +2.0 % | none |
-| Threshold | 400 mV peak differential | -2.4 to +3.8 % | -1.7 to +4.1 % | -2.0 to +2.9 % | none |
+| Tone frequency | 100 kHz | -0.8 to +1.0 % | -0.9 to +1.0 % | -0.7 to +0.9 % | +- 0.7 % |
+| Tone amplitude | 100 mV peak differential | -3.8 to +3.1 % | -4.3 to +2.3 % | -3.2 to +2.6 % | none |
+| Threshold | 400 mV peak differential | -3.0 to +3.9 % | -2.3 to +4.5 % | -2.5 to +3.4 % | none |
 
 The errors add, so a host that spends part of one range should keep the others tighter. The tone is
 best derived from the filter's own clock (fs/80 is 100 kHz at 8 MHz), which makes its frequency
@@ -192,7 +192,7 @@ d_cosim, through its own calibration at tt_1v80_27c: the tone and threshold abov
 us and 1,456 us in all (about 11,600 cycles). The run ended at code 3 with neither flag, cal_done at
 1,104.3 us after four windows, and a gain at 100 kHz of 11.86 dB at that code (`make calibrate`,
 `build/calibrate`, extracted core, 218 minutes on one core). For the same corner the model predicts
-code 3 for the nominal part (138 of its 200 draws end at code 3 and 62 at code 4), a calibrated peak
+code 3 for the nominal part (119 of its 200 draws end at code 3 and 81 at code 4), a calibrated peak
 of 11.86 to 12.07 dB and no flag (model bench in the run named in the Results section of the
 README). The run was made before the common-mode feedback's sink-side switches moved to the early
 phases and the sinks were widened. That change moved the tone bench's gain at code 2 by less than
@@ -255,9 +255,6 @@ each passes DRC, LVS and extraction in its own sign-off configuration. The OTA i
 
 ## Known limits
 
-- The phase margin of both OTAs is 67.5 to 68.5 deg at ss_1v62_m40c, above the 60 deg row and under
+- The phase margin of both OTAs is 67.7 to 68.7 deg at ss_1v62_m40c, above the 60 deg row and under
   the 70 deg design target, because the cascodes are sized for the gain at 0.3 V a side.
-- The output common mode comes within 0.48 mV of its +- 10 mV limit at ff_1v98_85c while clocked,
-  and within 0.14 mV at ss_1v62_85c_rclow of the corner sweep at static phases. Its spread follows
-  the supply and the bias current (design notes, output common mode after the threshold reference).
 - Cs2 sits about 140 um from the centroid of C1, so Q is exposed to a gradient across the core.

@@ -276,8 +276,8 @@ settled in 59.1 ns and integrator 2 in 55.5 ns at ss_1v62_m40c, against 50 ns. T
 sampling capacitor adds about a fifth of the output level to the jump through C1, the virtual ground
 goes 211 mV off, the fold cascode of the rising side turns off, and that output rises on its top
 source alone. The beta multiplier gave the OTAs only 0.59 of their typical current at this corner.
-A threshold reference in the bias gives them 0.97 of it, and the integrators settle in 41.5 and
-39.4 ns (attempt 4).
+A threshold reference in the bias gives them 0.97 of it, and the integrators settle in 41.9 and
+39.9 ns (attempt 4).
 
 **Output common mode after the threshold reference.** With the threshold reference, the clocked
 output common mode of OTA1 reached -10.66 mV at ss_1v62_m40c_rclow (crossings) and 9.99 mV at
@@ -448,4 +448,4 @@ vectors are made before the first analysis.
 | settle_int1_levels, settle_int2_levels | 1, hold-phase compensation out of the integrating phase (removed, the upper bound) | doc/attempts/settle_levels-1.md | 56.3 and 53.8 ns (extracted core, settle copy, ss_1v62_m40c at +0.45 V), not met |
 | settle_int1_levels, settle_int2_levels | 2, OTA current moved from the tail to the top sources, or added | doc/attempts/settle_levels-2.md | 58.7 ns at equal current; 53.0 and 49.5 ns with 67 uA more a OTA, over the power row, not met |
 | settle_int1_levels, settle_int2_levels | 3, sampling capacitor charged in the non-overlap by two added phases | doc/attempts/settle_levels-3.md | 54.3 and 50.7 ns (extracted core, settle copy, ideal phases), not met |
-| settle_int1_levels, settle_int2_levels | 4, threshold reference in the bias in place of the beta multiplier | doc/attempts/settle_levels-4.md | 41.5 and 39.4 ns (extracted, settle, ss_1v62_m40c at -0.45 V), met |
+| settle_int1_levels, settle_int2_levels | 4, threshold reference in the bias in place of the beta multiplier | doc/attempts/settle_levels-4.md | 41.9 and 39.9 ns (extracted, settle, ss_1v62_m40c at -0.45 V), met |

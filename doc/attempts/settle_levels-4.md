@@ -46,15 +46,18 @@ ends (design review, eighth round). The ota and swing benches ran at the 40 corn
 
 | Case at ss_1v62_m40c | Integrator 1 | Integrator 2 |
 |---|---|---|
-| Output at 0 (rows settle_int1, settle_int2) | 35.2 ns (48.3 before) | 33.5 ns (45.3 before) |
-| Output at +0.45 V differential | 40.9 ns (58.2 before) | 38.8 ns (54.5 before) |
-| Output at -0.45 V differential | 41.5 ns (59.1 before) | 39.4 ns (55.5 before) |
+| Output at 0 (rows settle_int1, settle_int2) | 35.6 ns (48.3 before) | 33.8 ns (45.3 before) |
+| Output at +0.45 V differential | 41.3 ns (58.2 before) | 39.3 ns (54.5 before) |
+| Output at -0.45 V differential | 41.9 ns (59.1 before) | 39.9 ns (55.5 before) |
 
-Met at both levels, with 8.5 ns to spare, and the 45 ns margin rows (stretch) are met as well. The
-other rows hold at their corners: power while filtering 1.931 mW and while calibrating 1.959 mW at
-tt_1v80_27c (1.980 mW with the logic), the lowest OTA phase margin 67.5 deg and DC gain 59.6 dB, the
-clocked output common mode -8.29 to +9.52 mV, the gain at 0.3 V a side 53.3 dB at ff_1v98_85c
-(50.2 dB before) and 59.7 dB at ss_1v62_m40c, bias start 1.09 us after a 1 us ramp, f0 100.01 to
-100.04 kHz and Q 15.45 to 15.47. Over the corner sweep the gain at full swing rose from 44.3 to
-49.0 dB at its worst corner (fs_1v62_85c_rclow, still under 50 dB), the lowest phase margin fell
-from 65.9 to 65.4 deg, and the static output common mode reached -9.86 mV (-9.76 mV before). Kept.
+Clean-clone CI run of the commit that carries the change (settle bench, extracted core, bias, clock
+generator and comparator, OTA schematic). Met at both levels with 8 ns to spare, and the 45 ns
+margin rows (stretch) are met as well. The other rows hold at their corners in the same run: power
+while filtering 1.931 mW and while calibrating 1.959 mW at tt_1v80_27c (1.980 mW with the logic),
+the lowest OTA phase margin 67.7 deg and DC gain 59.2 dB, the output common mode -5.17 to +7.75 mV
+while clocked, the gain at 0.3 V a side 52.9 dB at ff_1v98_85c (50.2 dB before) and 59.2 dB at
+ss_1v62_m40c, bias start 1.09 us after a 1 us ramp, f0 100.00 to 100.03 kHz and Q 15.42 to 15.44.
+Over the corner sweep the gain at full swing rose from 44.3 to 48.8 dB at its worst corner
+(fs_1v62_85c_rclow, still under 50 dB), the lowest phase margin is 65.6 deg (65.9 before), and the
+static output common mode spans -7.33 to +4.30 mV (-9.76 to +6.27 before). Over the ten crossing
+corners the clocked output common mode spans -8.55 to +8.61 mV (-7.19 to +9.51 before). Kept.
