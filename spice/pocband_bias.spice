@@ -2,10 +2,10 @@
 
 * threshold reference. the current is the vgs of xref1 over xrref, so it rises with the threshold
 * at slow and cold, where the ota settling needs it, and falls at fast and hot
-xref1 ra rt vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7.8 ua at tt, near its threshold
+xref1 ra rt vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7.7 ua at tt, near its threshold
 xref2 pg ra rt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, lvt for headroom at 1.62 v
-xrref rt vss vss sky130_fd_pr__res_high_po_0p35 l=69.5 $ 70 kohm, 16.2 ua into vbn at tt
-xcra ra vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the loop, 80 deg margin at every corner
+xrref rt vss vss sky130_fd_pr__res_high_po_0p35 l=69.5 $ 70 kohm, 16.1 ua into vbn at tt
+xcra ra vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the loop, at least 79 deg of margin over the corners
 xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, saturated at 1.62 v -40 c
 xpa ra pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the branch current
